@@ -1,0 +1,38 @@
+# emeref build and verification
+
+CELLS := sampler ladder slice bias clockgen steer
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym xschem/mos/*.sym)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlists/%.spice: xschem/%.sch $(SCHEMATICS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(CURDIR)/$(@D) $< > $(@D)/$*.log 2>&1
+	@! grep -n "IS MISSING" $@ || (echo "$@: missing symbol"; exit 1)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in signoff/emeref*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of emeref was reviewed before any circuit was designed. The reviewers had only the specification and the plan, and each worked concrete failing cases through it by hand: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan added case R1. The table keeps each finding, the fix that went into the plan, and the bench or run that shows whether the fix holds. Results are from the schematic with estimated wire loads, and each names its run in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - The preamp bias follows vddh. A gain of 8 cannot be reached at 125 C, where gm/Id of the hv PMOS is near 20 /V, and the load voltage spreads 1.33 to 1 between ff_hot and ss_hot, which leaves the latch 0.53 V of headroom at vdd 1.08 V and vddh 3.6 V.
+     - serious
+     - Gain floor of 5 and load voltage of 0.35 to 0.55 V at every corner and supply pairing. Latch input pair with L of at least 0.5 um. Corners paired with their worst vddh, and the resolve row run at vddh 3.0 and 3.6 V.
+     - Preamp bench at every corner and both vddh: gain 5.11 to 7.79, load voltage 0.375 to 0.509 V, time constant 1.34 to 1.80 ns, all met. Resolve row: RESOLVE_RESULT.
+   * - 2
+     - The lv sampler has a dead band near mid-scale at ss_cold. A short NMOS stops above about 0.43 V and a short PMOS below about 0.63 V, so a one-code step settles only 66 % and codes 18 to 34 read one low.
+     - serious
+     - Channel length chosen for a lower threshold, with dummies. On-resistance at most 1.5 kOhm at ss_cold over 0.2 to 1.0 V, pedestal at most 3 mV and its change at most 1 mV.
+     - Sampler bench at ss_cold over 0.2, 0.45, 0.6, 0.63 and 1.0 V: worst on-resistance 1128 Ohm at 0.6 V, pedestal -0.78 to -0.03 mV, change 0.75 mV, all met. The staircase at ss_cold: STAIR_SS_COLD.
+   * - 3
+     - The select switches have the same dead band. For code 32 after code 31 at ss_cold, slice 1's gate must rise from 212.5 to 612.5 mV through a PMOS just below threshold, and the twin gates of slices 19 to 31 stop in the band, so code 32 reads 33 and the twin stops cancelling.
+     - serious
+     - Select on-resistance at most 20 kOhm over 0.2 to 1.0 V at every corner. Main and twin gates settled within 0.1 LSB before the LSB strobe.
+     - Select bench: worst on-resistance 6.9 kOhm at ss_cold, met. Swap bench at ss_cold, all 32 slices swapping: slice 1's main gate reaches T33 within 0.1 LSB 6.3 ns after msb_force and its twin gate reaches T1 in 1.8 ns, against about 13 ns left before the LSB strobe with a 45 % clock. Met.
+   * - 4
+     - The MSB strobe fires before slice 0's preamp has seen the hold step. With d1 of 1 ns and a 2 ns preamp, slice 0 sees 39 % of the pedestal while the LSB slices see all of it.
+     - moderate
+     - d1 of at least three preamp time constants at every corner. The model takes slice 0's view of the pedestal from its own block run.
+     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 2.9 preamp time constants. MSB step bench: MSBSTEP_RESULT.
+   * - 5
+     - The test-mode shift register is reloaded at every conversion, so with shift_en high for 32 clocks scan_out shows d0 of 32 conversions and never d1 to d31.
+     - moderate
+     - Load only while shift_en is low. A read takes 33 clocks with the input and msb_force_pin held.
+     - Not built yet. The conversion control logic and its bench are on the pending list.
+   * - 6
+     - The reference source impedance was not stated, and the ladder current makes the transfer depend on it. At 250 uA through 50 Ohm per pin, T1 and T63 move by 11.7 mV.
+     - serious
+     - One bench network for every bench and the model, with DC references through 5 Ohm. Ladder raised to 6.4 kOhm (125 uA). At least 5 pF of cap_cmim on each reference pin.
+     - Bench network in every converter bench. Ladder bench: 124.95 uA at tt, end taps within 0.66 mV at every corner, 5.8 pF on each pin. Staircase rows: STAIR_ROWS.
+   * - 7
+     - The track phase has no margin. At 2.9 pF through 1.2 kOhm a full-scale step needs 16.9 ns against a 17 ns track, and a 45 % clock leaves 1 LSB behind.
+     - serious
+     - Duty cycle 45 to 55 %. d2 set at ss_hot just above the LSB decision. Hold node at most 5 pF, a one-code step within 0.2 LSB in the shortest track and a full-scale step within 0.5 LSB in two conversions.
+     - Sampler bench: one-code residue at most 0.135 LSB and full-scale residue at most 0.125 LSB after two tracks of 17 ns. Acquisition bench, codes 0 and 63 in turn at ss_cold with a 45 % clock: ACQ_RESULT.
+   * - 8
+     - The resolve row judges only a time, so a wrong decision can pass. With the select lines swapped and MSB 0, the slice meets about -400 mV of overdrive and decides faster.
+     - moderate
+     - Preset the SR latch to the wrong value before each strobe, time d reaching the right value, and print 25 ns when it does not.
+     - Resolve bench as described. The planted fault with swapped select lines is not built yet and is on the pending list.
+   * - 9
+     - CI time is over the limit as planned. At a 20 ps maximum step a staircase segment costs about 11.6 CPU minutes.
+     - serious
+     - A maximum step chosen by a convergence run, a CPU table from counted runs, the offset bisection inside one run.
+     - STEP_RESULT
+   * - 10
+     - End-point INL, not the offset row, limits comparator offset. Transitions 2 and 62 carry the square root of two times the offset, so 2.5 mV gives a three-sigma INL of 0.84 LSB.
+     - serious
+     - Offset sigma at most 1.7 mV at the worst corner, systematic shift of LSB transitions at most 0.07 LSB. The 2.5 mV of the offset row stands.
+     - Offset row over 30 samples: OFFSET_RESULT. The model is not built yet.
+   * - 11
+     - The LSB strobe kicks the held node through the drain overlap of 31 input devices, a step of 1.4 to 4.7 mV.
+     - moderate
+     - Measure the step in the converter and give it to the model. Reduce it by a cascode or neutralisation within the 0.07 LSB budget.
+     - Kick bench at tt: KICK_RESULT.
+   * - R1
+     - At ss_hot the latches are reset just after the LSB decision time at 6.25 mV. For T20 + 3 mV after a code-19 input, slice 20 needs 0.7 more regeneration time constants, is reset first, and keeps its old bit, so a transition moves with history by nearly 0.5 LSB.
+     - serious
+     - Size d2 for the decision at about 0.5 mV, at both temperature extremes and both vddh limits, and take it out of the track time. Measure the trip point through the clock generator from both SR states.
+     - HISTORY_RESULT

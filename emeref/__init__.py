@@ -1,0 +1,1 @@
+# emeref measurement package

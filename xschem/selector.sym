@@ -1,0 +1,39 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -20 -60 80 {}
+L 4 60 -20 60 80 {}
+L 4 -80 0 -60 0 {}
+T {tlo} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=tlo dir=in}
+L 4 -80 20 -60 20 {}
+T {thi} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=thi dir=in}
+L 4 -80 40 -60 40 {}
+T {sel} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=sel dir=in}
+L 4 -80 60 -60 60 {}
+T {selb} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=selb dir=in}
+L 4 60 0 80 0 {}
+T {main} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=main dir=out}
+L 4 60 20 80 20 {}
+T {twin} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=twin dir=out}
+L 4 60 40 80 40 {}
+T {vdd} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=vdd dir=inout}
+L 4 60 60 80 60 {}
+T {vss} 55 54 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=vss dir=inout}
+T {@symname} -50 -40 0 0 0.2 0.2 {}
+T {@name} -50 85 0 0 0.2 0.2 {}
