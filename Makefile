@@ -3,17 +3,25 @@
 CELLS := sampler ladder slice bias clockgen steer
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym xschem/mos/*.sym)
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export TMPDIR ?= /tmp
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all venv netlists test signoff clean
 
 all: netlists
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
 
 netlists: $(NETLISTS)
 
@@ -22,12 +30,13 @@ build/netlists/%.spice: xschem/%.sch $(SCHEMATICS)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@echo "netlist $*"
 	@xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(CURDIR)/$(@D) $< > $(@D)/$*.log 2>&1
+	@test -s $@ || (echo "$@: xschem wrote no netlist"; exit 1)
 	@! grep -n "IS MISSING" $@ || (echo "$@: missing symbol"; exit 1)
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(PYTHON)
 	@for config in signoff/emeref*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

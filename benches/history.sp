@@ -13,9 +13,9 @@ vrefn_supply vrefn_source 0 0.2
 rrefn vrefn_source vrefn 5
 
 * preset conversion, a long track, then the conversion under test
-vclk clk_source 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 35n 0 35.2n {vdd} 235n {vdd} 235.2n 0 260n 0 260.2n {vdd})
+vclk clk_source 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 35n 0 35.2n {vdd} 135n {vdd} 135.2n 0 160n 0 160.2n {vdd})
 rclk clk_source clk 50
-vin_supply vin_source 0 pwl(0 {vpreset} 100n {vpreset} 101n {vtest})
+vin_supply vin_source 0 pwl(0 {vpreset} 60n {vpreset} 61n {vtest})
 rin vin_source vin 1k
 
 * hold, strobes and reset from the clock generator
@@ -53,12 +53,12 @@ foreach preset -1 1
   set hi = "$&edge"
   let start = $tapv + $preset * 0.02
   alterparam vpreset = $&start
-  foreach step 1 2 3 4 5 6 7 8 9 10
+  foreach step 1 2 3 4 5 6 7 8
     let mid = ($lo + $hi) / 2
     set vmid = "$&mid"
     alterparam vtest = $vmid
     reset
-    tran 20p 290n 0 1n
+    tran 20p 190n 0 1n
     let dfinal = v(d20)[length(v(d20)) - 1]
     let half = v(vdd)[0] / 2
     if dfinal > half
@@ -79,7 +79,7 @@ foreach preset -1 1
   end
 end
 
-let history = $above - $below
+let history = abs($above - $below)
 echo "history_mv = $&history"
 .endc
 

@@ -56,7 +56,59 @@ Staircase too slow at a 100 ps maximum step
    The first staircase segment had not finished after 10 CPU minutes. A 110 ns run counts 4.9 Newton iterations a time point at 28 ms each, because every one of the 2,350 transistors is evaluated at every iteration. A maximum step of 1 ns halves the time points, and the convergence run below shows that it gives the same codes as 20 ps.
 
 Kit flip-flop loads cost a third of the staircase time
-   The 32 kit flip-flops that load d0 to d31 in the bench network hold 1,024 transistors, as many as the 32 slices. They stay, because they are the real next stage, and a segment takes STAIR_CPU CPU minutes.
+   The 32 kit flip-flops that load d0 to d31 in the bench network hold 1,024 transistors, as many as the 32 slices. They stay, because they are the real next stage, and a segment takes 4.7 to 7.4 CPU minutes, over the 4-minute aim.
+
+Comparator offset
+-----------------
+
+The offset row misses its limit at 7 of its 12 points. In ``signoff run signoff/emeref.toml`` (30 samples each) the sigma is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref 0.2125 V
+     - vref 0.6 V
+     - vref 0.9875 V
+   * - tt
+     - 2.73 mV
+     - 2.50 mV
+     - 2.32 mV
+   * - ss_cold
+     - 2.36 mV
+     - 2.21 mV
+     - 2.05 mV
+   * - ss_hot
+     - 2.72 mV
+     - 2.53 mV
+     - 2.33 mV
+   * - ff_hot
+     - 3.24 mV
+     - 3.02 mV
+     - 2.77 mV
+
+The contributions were separated at ff_hot and vref 0.6 V with 30 samples each, by turning off the mismatch of one group of devices (the PDK's mm_ok instance parameter) in a scratch copy of the slice netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Input pair
+     - Sigma
+   * - preamp and switches only
+     - 44/0.5 um
+     - 2.25 mV
+   * - latch only
+     - 44/0.5 um
+     - 1.62 mV
+   * - preamp and switches only
+     - 88/0.5 um
+     - 1.99 mV
+   * - preamp and switches only
+     - 44/1 um
+     - 1.06 mV
+
+Doubling the pair's width barely helps, while doubling its length halves the preamp's share. The PDK draws the length of every hv device with an absolute sigma of 3 nm, not scaled by area, and at L = 0.5 um the threshold roll-off turns that into most of the offset. The plan's 1.35 mV for the pair counted only the threshold term. The rppd loads of 1 x 146 um were checked separately and vary by 0.135 % (30 samples), which is worth about 0.2 mV. The next attempt lengthens the pair to at least 1 um, recovers the gain of 5 at 125 C through the load voltage, and enlarges the StrongARM's cross-coupled devices (1/0.13 and 2/0.13 um now), then checks the hold node and the preamp time constant again.
 
 Design review runs
 ------------------
@@ -99,14 +151,14 @@ Each run below was made once, on the schematic, with ``signoff sim signoff/emere
      - met for two conversions. One conversion is out of reach with a 1 kOhm source and 2.1 pF of slice gates, so the datasheet must state the two-conversion rule
    * - 9
      - ``staircase`` at tt, segment 4, maximum step 20 ps against 1 ns
-     - STEP_ROW
+     - the same 8 codes. The held input at the LSB strobe differs by at most 0.12 mV, and power by 0.002 mW. The 20 ps run took 36 CPU minutes against 6.6 for 1 ns, both with other runs on the machine
      - same codes
-     - STEP_VERDICT
+     - met. The staircase uses a 1 ns maximum step
    * - 10
      - ``offset`` row, 30 samples at every corner and three taps
-     - OFFSET_ROW
+     - sigma 2.05 to 3.24 mV over the 12 points, worst at ff_hot and vref 0.2125 V. At tt: 2.73, 2.50 and 2.32 mV at vref 0.2125, 0.6 and 0.9875 V
      - 1.7 mV at the worst corner for end-point INL, 2.5 mV in the row
-     - OFFSET_VERDICT
+     - missed, and listed as pending with its figure. See the offset section below
    * - 11
      - ``kick`` at tt, codes 32 and 31 in turn, so the taps swap at every conversion
      - held-input step at the MSB strobe 0.26 to 0.53 mV, across the tap swap 0.31 to 0.53 mV, at the LSB strobe 1.62 mV when the LSB slices decide 0 and 5.08 mV when they decide 1
@@ -154,4 +206,6 @@ The shortest track is 22.5 ns less d2 and the strobe delay, 17.2 ns at ss_hot wi
 Maximum time step
 -----------------
 
-STEP_TEXT
+Every transient sets a maximum step. The staircase and acquisition benches use 1 ns, the converter benches that time a single event 200 ps, and the slice benches 20 ps. The staircase step was chosen by running segment 4 at tt once at 20 ps and once at 1 ns: both read codes 32 to 39 right, the held input at the LSB strobe differs by at most 0.12 mV, and power by 0.002 mW. A 2 ns step cut only a tenth of the time points in a 110 ns run, because the 31 LSB latches and the delay lines of the clock generator set the step, not the limit.
+
+A staircase segment simulates 480 ns (a warm-up conversion and eight code centres) and counts about 1,800 time points at 5 Newton iterations each. Each iteration evaluates about 2,350 PSP transistors, 1,024 of them in the 32 flip-flop loads. The run of segment 2 at tt took 4.7 CPU minutes with four other runs on the machine, and the run of segment 4 took 6.6 CPU minutes with six. In the sign-off run of ``signoff run signoff/emeref.toml`` with eight runs at once, the 64 segments took 5.3 to 13.8 minutes each (median 7.4), and the whole run 68 minutes on 8 cores with 465 CPU minutes. Both miss the aims of 4 CPU minutes a segment and 60 minutes of CI. Without the flip-flop loads a segment took 3.5 minutes in the same conditions as the 4.7-minute run.

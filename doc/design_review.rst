@@ -16,12 +16,12 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The preamp bias follows vddh. A gain of 8 cannot be reached at 125 C, where gm/Id of the hv PMOS is near 20 /V, and the load voltage spreads 1.33 to 1 between ff_hot and ss_hot, which leaves the latch 0.53 V of headroom at vdd 1.08 V and vddh 3.6 V.
      - serious
      - Gain floor of 5 and load voltage of 0.35 to 0.55 V at every corner and supply pairing. Latch input pair with L of at least 0.5 um. Corners paired with their worst vddh, and the resolve row run at vddh 3.0 and 3.6 V.
-     - Preamp bench at every corner and both vddh: gain 5.11 to 7.79, load voltage 0.375 to 0.509 V, time constant 1.34 to 1.80 ns, all met. Resolve row: RESOLVE_RESULT.
+     - Preamp bench at every corner and both vddh: gain 5.11 to 7.79, load voltage 0.375 to 0.509 V, time constant 1.34 to 1.80 ns, all met. Resolve row: 2.28 ns at worst (ss_cold, vddh 3.6 V) against 4 ns, met at every corner and both vddh.
    * - 2
      - The lv sampler has a dead band near mid-scale at ss_cold. A short NMOS stops above about 0.43 V and a short PMOS below about 0.63 V, so a one-code step settles only 66 % and codes 18 to 34 read one low.
      - serious
      - Channel length chosen for a lower threshold, with dummies. On-resistance at most 1.5 kOhm at ss_cold over 0.2 to 1.0 V, pedestal at most 3 mV and its change at most 1 mV.
-     - Sampler bench at ss_cold over 0.2, 0.45, 0.6, 0.63 and 1.0 V: worst on-resistance 1128 Ohm at 0.6 V, pedestal -0.78 to -0.03 mV, change 0.75 mV, all met. The staircase at ss_cold: STAIR_SS_COLD.
+     - Sampler bench at ss_cold over 0.2, 0.45, 0.6, 0.63 and 1.0 V: worst on-resistance 1128 Ohm at 0.6 V, pedestal -0.78 to -0.03 mV, change 0.75 mV, all met. The staircase at ss_cold: all 64 code centres read right at ss_cold (``signoff run``, row staircase_corners).
    * - 3
      - The select switches have the same dead band. For code 32 after code 31 at ss_cold, slice 1's gate must rise from 212.5 to 612.5 mV through a PMOS just below threshold, and the twin gates of slices 19 to 31 stop in the band, so code 32 reads 33 and the twin stops cancelling.
      - serious
@@ -31,7 +31,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The MSB strobe fires before slice 0's preamp has seen the hold step. With d1 of 1 ns and a 2 ns preamp, slice 0 sees 39 % of the pedestal while the LSB slices see all of it.
      - moderate
      - d1 of at least three preamp time constants at every corner. The model takes slice 0's view of the pedestal from its own block run.
-     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 2.9 preamp time constants. MSB step bench: MSBSTEP_RESULT.
+     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 2.9 preamp time constants. MSB step bench: d1 of 4.68 to 7.88 ns in the converter, and slice 0's preamp at its strobe lies within 0.33 mV (input-referred) of its settled value at every corner. The hold step itself is only -0.42 to +0.05 mV, so the passed fraction (1.21 at the slow corners) is a weak figure where the step is below 0.2 mV.
    * - 5
      - The test-mode shift register is reloaded at every conversion, so with shift_en high for 32 clocks scan_out shows d0 of 32 conversions and never d1 to d31.
      - moderate
@@ -41,12 +41,12 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The reference source impedance was not stated, and the ladder current makes the transfer depend on it. At 250 uA through 50 Ohm per pin, T1 and T63 move by 11.7 mV.
      - serious
      - One bench network for every bench and the model, with DC references through 5 Ohm. Ladder raised to 6.4 kOhm (125 uA). At least 5 pF of cap_cmim on each reference pin.
-     - Bench network in every converter bench. Ladder bench: 124.95 uA at tt, end taps within 0.66 mV at every corner, 5.8 pF on each pin. Staircase rows: STAIR_ROWS.
+     - Bench network in every converter bench. Ladder bench: 124.95 uA at tt, end taps within 0.66 mV at every corner, 5.8 pF on each pin. Staircase rows: all 64 code centres read right at tt, ss_cold, ss_hot and ff_hot, including T1 and T63.
    * - 7
      - The track phase has no margin. At 2.9 pF through 1.2 kOhm a full-scale step needs 16.9 ns against a 17 ns track, and a 45 % clock leaves 1 LSB behind.
      - serious
      - Duty cycle 45 to 55 %. d2 set at ss_hot just above the LSB decision. Hold node at most 5 pF, a one-code step within 0.2 LSB in the shortest track and a full-scale step within 0.5 LSB in two conversions.
-     - Sampler bench: one-code residue at most 0.135 LSB and full-scale residue at most 0.125 LSB after two tracks of 17 ns. Acquisition bench, codes 0 and 63 in turn at ss_cold with a 45 % clock: ACQ_RESULT.
+     - Sampler bench: one-code residue at most 0.135 LSB and full-scale residue at most 0.125 LSB after two tracks of 17 ns. Acquisition bench, codes 0 and 63 in turn at ss_cold with a 45 % clock: with a full-scale step at every conversion all 8 codes are wrong (code 0 reads 3, code 63 reads 58), as the finding predicted. With each code held for two conversions the second conversion is always right, at most 0.26 LSB from the centre, which is the two-conversion rule of the datasheet.
    * - 8
      - The resolve row judges only a time, so a wrong decision can pass. With the select lines swapped and MSB 0, the slice meets about -400 mV of overdrive and decides faster.
      - moderate
@@ -56,19 +56,19 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - CI time is over the limit as planned. At a 20 ps maximum step a staircase segment costs about 11.6 CPU minutes.
      - serious
      - A maximum step chosen by a convergence run, a CPU table from counted runs, the offset bisection inside one run.
-     - STEP_RESULT
+     - The staircase runs at a 1 ns maximum step, which gives the same codes as 20 ps on segment 4 at tt. A segment costs 4.7 to 7.4 CPU minutes and the whole sign-off run 68 minutes on 8 cores, over the aims of 4 minutes and 60 minutes, both recorded in the README
    * - 10
      - End-point INL, not the offset row, limits comparator offset. Transitions 2 and 62 carry the square root of two times the offset, so 2.5 mV gives a three-sigma INL of 0.84 LSB.
      - serious
      - Offset sigma at most 1.7 mV at the worst corner, systematic shift of LSB transitions at most 0.07 LSB. The 2.5 mV of the offset row stands.
-     - Offset row over 30 samples: OFFSET_RESULT. The model is not built yet.
+     - Offset row over 30 samples: 2.05 to 3.24 mV, worst at ff_hot and vref 0.2125 V, so both the 1.7 mV design target and the 2.5 mV row are missed. The input pair's length mismatch dominates, see the design notes. The model is not built yet.
    * - 11
      - The LSB strobe kicks the held node through the drain overlap of 31 input devices, a step of 1.4 to 4.7 mV.
      - moderate
      - Measure the step in the converter and give it to the model. Reduce it by a cascode or neutralisation within the 0.07 LSB budget.
-     - Kick bench at tt: KICK_RESULT.
+     - Kick bench at tt: 0.26 to 0.53 mV at the MSB strobe, 0.31 to 0.53 mV across the tap swap (twin pair in place, 0.5 mV budget missed by 0.03 mV in one of four conversions) and 1.6 to 5.1 mV at the LSB strobe. The LSB strobe kick is not reduced yet and is listed for the model.
    * - R1
      - At ss_hot the latches are reset just after the LSB decision time at 6.25 mV. For T20 + 3 mV after a code-19 input, slice 20 needs 0.7 more regeneration time constants, is reset first, and keeps its old bit, so a transition moves with history by nearly 0.5 LSB.
      - serious
      - Size d2 for the decision at about 0.5 mV, at both temperature extremes and both vddh limits, and take it out of the track time. Measure the trip point through the clock generator from both SR states.
-     - HISTORY_RESULT
+     - History bench at ss_cold and ss_hot, vddh 3.0 and 3.6 V: the trip point of slice 20 moves by at most 0.086 mV between the two preset states, because d2 (4.21 ns at ss_cold, 5.11 ns at ss_hot) covers the slowest decision at 0.5 mV overdrive (3.18 ns at ss_cold, vddh 3.6 V). The case does not occur in this design, and the project's own row trip_history (at most 1 mV at ss_cold and ss_hot, vddh 3.0 and 3.6 V) keeps it so

@@ -31,7 +31,27 @@ Code n has its centre at 0.2 V + (n + 0.5) x 12.5 mV. Slice 0 sets transition 32
 
 Every figure below comes from the schematic with estimated wire loads. Nothing is extracted yet, and the model, the conversion control logic and the layout do not exist yet.
 
-RESULTS_TABLE
+| Row | Result | Limit | Run (all on the schematic) | State |
+|---|---|---|---|---|
+| staircase_typical | 0 of 64 centres wrong | 0 | `signoff run signoff/emeref.toml`, tt, 8 segments | met |
+| staircase_corners | 0 of 64 centres wrong at every corner | 0 | same run, tt, ss_cold, ss_hot, ff_hot | met |
+| staircase_mismatch | largest code error 1 | 1 | same run, tt, 4 samples of 8 segments | met |
+| power | 5.35 mW (both supplies and the ladder) | 8 mW | same run, tt | met |
+| offset_sigma | 3.24 mV at ff_hot, vref 0.2125 V (2.05 to 3.24 mV over 12 points) | 2.5 mV | same run, 30 samples at every corner and three taps | missed, pending |
+| offset_sigma_stretch | 3.24 mV | 2.0 mV | same run | missed (stretch) |
+| resolve | 2.28 ns at ss_cold, vddh 3.6 V | 4 ns | same run, every corner, vddh 3.0 and 3.6 V | met |
+| trip_history (own row) | 0.086 mV at ss_cold, vddh 3.0 V | 1 mV | `signoff sim signoff/emeref.toml history --corner ss_cold` and three more corner and vddh pairs | met |
+| dnl_3sigma, inl_3sigma, missing_codes, sndr, trip_agreement | not measured, the model is not built | | | pending |
+| logic and flow rows | not measured, the control logic is not written | | | pending |
+
+The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of the sign-off run.
+
+| Cost | Measured | Aim |
+|---|---|---|
+| one staircase segment | 4.7 CPU minutes alone with four other runs, median 7.4 in the sign-off run with eight | 4 CPU minutes |
+| whole sign-off run | 68 minutes on 8 cores (465 CPU minutes) | 60 minutes |
+
+Both costs are over their aims. The 32 kit flip-flops that load d0 to d31 in the bench network hold as many transistors as the 32 slices, and a segment without them took 3.5 CPU minutes.
 
 The figures of the sign-off run in CI are printed by `signoff run signoff/emeref.toml`, and the items that are not met yet are listed in `signoff/pending`.
 
