@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists test signoff clean
+.PHONY: all venv netlists test staircase signoff clean
 
 all: netlists
 
@@ -35,6 +35,9 @@ build/netlists/%.spice: xschem/%.sch $(SCHEMATICS)
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
+
+staircase: netlists $(PYTHON)
+	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0
 
 signoff: netlists $(PYTHON)
 	@for config in signoff/emeref*.toml; do \

@@ -29,7 +29,7 @@ Code n has its centre at 0.2 V + (n + 0.5) x 12.5 mV. Slice 0 sets transition 32
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is extracted yet, and the model, the conversion control logic and the layout do not exist yet.
+Every figure below comes from the schematic with estimated wire loads, in the run of `bash .ci/run` on a clean clone, which ends SIGNOFF OPEN. Nothing is extracted yet, and the model, the conversion control logic and the layout do not exist yet.
 
 | Row | Result | Limit | Run (all on the schematic) | State |
 |---|---|---|---|---|
@@ -40,16 +40,16 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | offset_sigma | 3.24 mV at ff_hot, vref 0.2125 V (2.05 to 3.24 mV over 12 points) | 2.5 mV | same run, 30 samples at every corner and three taps | missed, pending |
 | offset_sigma_stretch | 3.24 mV | 2.0 mV | same run | missed (stretch) |
 | resolve | 2.28 ns at ss_cold, vddh 3.6 V | 4 ns | same run, every corner, vddh 3.0 and 3.6 V | met |
-| trip_history (own row) | 0.086 mV at ss_cold, vddh 3.0 V | 1 mV | `signoff sim signoff/emeref.toml history --corner ss_cold` and three more corner and vddh pairs | met |
+| trip_history (own row) | 0.063 mV at ss_cold, vddh 3.0 V | 1 mV | same run, ss_cold and ss_hot, vddh 3.0 and 3.6 V | met |
 | dnl_3sigma, inl_3sigma, missing_codes, sndr, trip_agreement | not measured, the model is not built | | | pending |
 | logic and flow rows | not measured, the control logic is not written | | | pending |
 
-The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of the sign-off run.
+The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of an earlier `signoff run signoff/emeref.toml` of the same circuit.
 
 | Cost | Measured | Aim |
 |---|---|---|
-| one staircase segment | 4.7 CPU minutes alone with four other runs, median 7.4 in the sign-off run with eight | 4 CPU minutes |
-| whole sign-off run | 68 minutes on 8 cores (465 CPU minutes) | 60 minutes |
+| one staircase segment | 4.7 CPU minutes with four other runs on the machine, median 7.4 in the sign-off run with eight | 4 CPU minutes |
+| whole CI (`bash .ci/run` on a clean clone) | 64.7 minutes on 8 cores (485 CPU minutes) | 60 minutes |
 
 Both costs are over their aims. The 32 kit flip-flops that load d0 to d31 in the bench network hold as many transistors as the 32 slices, and a segment without them took 3.5 CPU minutes.
 
@@ -57,12 +57,14 @@ The figures of the sign-off run in CI are printed by `signoff run signoff/emeref
 
 ## Getting started
 
-You need the tools of the chip machine image (xschem, ngspice with the IHP OSDI models, the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command runs segment 4 of the staircase (codes 32 to 39) on transistors at the typical corner and prints its codes. The second runs the tests of the Python decoder.
+You need the tools of the chip machine image (xschem, ngspice with the IHP OSDI models, the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command builds the netlists and the Python environment and runs the eight segments of the staircase on transistors at the typical corner, which prints the codes of all 64 centres and the power. The second runs the tests of the Python decoder.
 
 ```
-make netlists && signoff sim signoff/emeref.toml staircase --corner tt --at segment=4 --samples 0
+make staircase
 make test
 ```
+
+One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep) are run this way, and their results are in the design notes.
 
 `bash .ci/run` installs the Python packages into `build/venv`, builds every netlist, runs the tests and the whole sign-off, and prints the pending list.
 
