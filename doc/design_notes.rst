@@ -141,7 +141,7 @@ Each run below was made once, on the schematic, with ``signoff sim signoff/emere
      - met. The taps take 5.7 ns after the select lines move, over the 5 ns of the plan
    * - 4
      - ``msbstep`` at tt, ss_cold, ss_hot and ff_hot, input 3 mV above T32
-     - d1 4.68 to 7.88 ns. Hold step -0.42 to +0.05 mV. Slice 0's preamp output at its strobe lies -0.33 to -0.06 mV (input-referred) from its settled value, the largest at ff_hot and tt. The passed fraction of the hold step is 1.21 at ss_cold and ss_hot, and meaningless at tt (0.16 mV step) and ff_hot (0.05 mV step), where other disturbances of the same size dominate
+     - d1 4.68 to 7.88 ns, against preamp time constants of 1.48 (tt), 1.80 (ss_cold), 1.70 (ss_hot) and 1.35 ns (ff_hot) from ``preamp``, so at least 3.3 time constants. Hold step -0.42 to +0.05 mV. Slice 0's preamp output at its strobe lies -0.33 to -0.06 mV (input-referred) from its settled value, the largest at ff_hot and tt. The passed fraction of the hold step is 1.21 at ss_cold and ss_hot, and meaningless at tt (0.16 mV step) and ff_hot (0.05 mV step), where other disturbances of the same size dominate
      - d1 at least three preamp time constants. Slice 0 sees the held value within the 0.07 LSB (0.9 mV) systematic budget
      - met
    * - 7

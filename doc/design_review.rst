@@ -31,7 +31,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The MSB strobe fires before slice 0's preamp has seen the hold step. With d1 of 1 ns and a 2 ns preamp, slice 0 sees 39 % of the pedestal while the LSB slices see all of it.
      - moderate
      - d1 of at least three preamp time constants at every corner. The model takes slice 0's view of the pedestal from its own block run.
-     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 2.9 preamp time constants. MSB step bench: d1 of 4.68 to 7.88 ns in the converter, and slice 0's preamp at its strobe lies within 0.33 mV (input-referred) of its settled value at every corner. The hold step itself is only -0.42 to +0.05 mV, so the passed fraction (1.21 at the slow corners) is a weak figure where the step is below 0.2 mV.
+     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 3.1 preamp time constants (ff_hot, 1.35 ns). MSB step bench: d1 of 4.68 to 7.88 ns in the converter, at least 3.3 time constants, and slice 0's preamp at its strobe lies within 0.33 mV (input-referred) of its settled value at every corner. The hold step itself is only -0.42 to +0.05 mV, so the passed fraction (1.21 at the slow corners) is a weak figure where the step is below 0.2 mV.
    * - 5
      - The test-mode shift register is reloaded at every conversion, so with shift_en high for 32 clocks scan_out shows d0 of 32 conversions and never d1 to d31.
      - moderate
