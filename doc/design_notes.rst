@@ -208,4 +208,4 @@ Maximum time step
 
 Every transient sets a maximum step. The staircase and acquisition benches use 1 ns, the converter benches that time a single event 200 ps, and the slice benches 20 ps. The staircase step was chosen by running segment 4 at tt once at 20 ps and once at 1 ns: both read codes 32 to 39 right, the held input at the LSB strobe differs by at most 0.12 mV, and power by 0.002 mW. A 2 ns step cut only a tenth of the time points in a 110 ns run, because the 31 LSB latches and the delay lines of the clock generator set the step, not the limit.
 
-A staircase segment simulates 480 ns (a warm-up conversion and eight code centres) and counts about 1,800 time points at 5 Newton iterations each. Each iteration evaluates about 2,350 PSP transistors, 1,024 of them in the 32 flip-flop loads. The run of segment 2 at tt took 4.7 CPU minutes with four other runs on the machine, and the run of segment 4 took 6.6 CPU minutes with six. In the sign-off run of ``signoff run signoff/emeref.toml`` with eight runs at once, the 64 segments took 5.3 to 13.8 minutes each (median 7.4), and the whole run 68 minutes on 8 cores with 465 CPU minutes, with other runs on the machine for its first half. CI on a clean clone (``bash .ci/run``) took 64.7 minutes with 485 CPU minutes. Both miss the aims of 4 CPU minutes a segment and 60 minutes of CI. Without the flip-flop loads a segment took 3.5 minutes in the same conditions as the 4.7-minute run.
+A staircase segment simulates 480 ns (a warm-up conversion and eight code centres) and counts about 1,800 time points at 5 Newton iterations each. Each iteration evaluates about 2,350 PSP transistors, 1,024 of them in the 32 flip-flop loads. The run of segment 2 at tt took 4.7 CPU minutes with four other runs on the machine, and the run of segment 4 took 6.6 CPU minutes with six. In the sign-off run of ``signoff run signoff/emeref.toml`` with eight runs at once, the 64 segments took 5.3 to 13.8 minutes each (median 7.4), and the whole run 68 minutes on 8 cores with 465 CPU minutes, with other runs on the machine for its first half. Two runs of CI on a clean clone (``bash .ci/run``) took 64.7 and 59.5 minutes, with 485 and 445 CPU minutes. The segment misses its 4-minute aim, and CI lies at its 60-minute aim. Without the flip-flop loads a segment took 3.5 minutes in the same conditions as the 4.7-minute run.

@@ -56,7 +56,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - CI time is over the limit as planned. At a 20 ps maximum step a staircase segment costs about 11.6 CPU minutes.
      - serious
      - A maximum step chosen by a convergence run, a CPU table from counted runs, the offset bisection inside one run.
-     - The staircase runs at a 1 ns maximum step, which gives the same codes as 20 ps on segment 4 at tt. A segment costs 4.7 to 7.4 CPU minutes and CI on a clean clone 64.7 minutes on 8 cores, over the aims of 4 minutes and 60 minutes, both recorded in the README
+     - The staircase runs at a 1 ns maximum step, which gives the same codes as 20 ps on segment 4 at tt. A segment costs 4.7 to 7.4 CPU minutes, over the 4-minute aim, and CI on a clean clone took 59.5 and 64.7 minutes on 8 cores in two runs against 60 minutes, both recorded in the README
    * - 10
      - End-point INL, not the offset row, limits comparator offset. Transitions 2 and 62 carry the square root of two times the offset, so 2.5 mV gives a three-sigma INL of 0.84 LSB.
      - serious

@@ -49,9 +49,9 @@ The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_st
 | Cost | Measured | Aim |
 |---|---|---|
 | one staircase segment | 4.7 CPU minutes with four other runs on the machine, median 7.4 in the sign-off run with eight | 4 CPU minutes |
-| whole CI (`bash .ci/run` on a clean clone) | 64.7 minutes on 8 cores (485 CPU minutes) | 60 minutes |
+| whole CI (`bash .ci/run` on a clean clone) | 59.5 and 64.7 minutes on 8 cores in two runs (445 and 485 CPU minutes) | 60 minutes |
 
-Both costs are over their aims. The 32 kit flip-flops that load d0 to d31 in the bench network hold as many transistors as the 32 slices, and a segment without them took 3.5 CPU minutes.
+The segment is over its aim, and CI lies at its aim, once just under and once over. The 32 kit flip-flops that load d0 to d31 in the bench network hold as many transistors as the 32 slices, and a segment without them took 3.5 CPU minutes.
 
 The figures of the sign-off run in CI are printed by `signoff run signoff/emeref.toml`, and the items that are not met yet are listed in `signoff/pending`.
 
