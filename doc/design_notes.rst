@@ -166,7 +166,7 @@ Each run below was made once, on the schematic, with ``signoff sim signoff/emere
      - swap missed by 0.03 mV in one conversion of four. The LSB strobe kick is five times the systematic budget, but it follows the decisions, so it reaches a slice only through its timing against other slices. It goes to the model, and the cascode or neutralisation of the plan is still to be added
    * - R1
      - ``history`` at ss_cold and ss_hot, ``--at vddh=3.0`` and ``3.6``: trip point of slice 20 through the clock generator, after a preset decision 20 mV below and 20 mV above
-     - trip shift between the two preset states 0.086 mV (ss_cold, 3.0 V), 0.023 mV (ss_cold, 3.6 V), 0.055 mV (ss_hot, 3.0 V), 0.024 mV (ss_hot, 3.6 V)
+     - trip shift between the two preset states 0.086 mV (ss_cold, 3.0 V), 0.023 mV (ss_cold, 3.6 V), 0.055 mV (ss_hot, 3.0 V), 0.024 mV (ss_hot, 3.6 V), from an earlier version of the deck with 10 bisection steps and a 200 ns track before the test. The committed deck takes 8 steps after a 100 ns track, and the row trip_history gave 0.063, 0, 0.0625 and 0.0315 mV in the same order in the CI run
      - well below the 6 mV that a reset before the decision would cause
      - met. The slowest decision at 0.5 mV overdrive is 3.18 ns (ss_cold, vddh 3.6 V, latch flipped from the other state), against a reset at 4.21 ns after the rising edge there
 

@@ -71,4 +71,4 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - At ss_hot the latches are reset just after the LSB decision time at 6.25 mV. For T20 + 3 mV after a code-19 input, slice 20 needs 0.7 more regeneration time constants, is reset first, and keeps its old bit, so a transition moves with history by nearly 0.5 LSB.
      - serious
      - Size d2 for the decision at about 0.5 mV, at both temperature extremes and both vddh limits, and take it out of the track time. Measure the trip point through the clock generator from both SR states.
-     - History bench at ss_cold and ss_hot, vddh 3.0 and 3.6 V: the trip point of slice 20 moves by at most 0.086 mV between the two preset states (0.063 mV in the row trip_history of the CI run), because d2 (4.21 ns at ss_cold, 5.11 ns at ss_hot) covers the slowest decision at 0.5 mV overdrive (3.18 ns at ss_cold, vddh 3.6 V). The case does not occur in this design, and the project's own row trip_history (at most 1 mV at ss_cold and ss_hot, vddh 3.0 and 3.6 V) keeps it so
+     - History bench at ss_cold and ss_hot, vddh 3.0 and 3.6 V: the trip point of slice 20 moves by at most 0.086 mV between the two preset states with an earlier 10-step version of the deck, and by at most 0.063 mV in the row trip_history of the CI run with the committed 8-step deck, because d2 (4.21 ns at ss_cold, 5.11 ns at ss_hot) covers the slowest decision at 0.5 mV overdrive (3.18 ns at ss_cold, vddh 3.6 V). The case does not occur in this design, and the project's own row trip_history (at most 1 mV at ss_cold and ss_hot, vddh 3.0 and 3.6 V) keeps it so
