@@ -4,20 +4,32 @@ K {}
 V {}
 S {}
 E {}
-C {devices/opin.sym} -400 -400 0 0 {name=p1 lab=vbias}
-C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vddh}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=vss}
-C {mos/hv_pmos.sym} 200 -400 0 0 {name=M1 w=40u l=2u ng=1 m=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l176 sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l177 sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l178 sig_type=std_logic lab=vddh}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l179 sig_type=std_logic lab=vddh}
-T {40/2, 1.1 V source-gate, V_RL follows vddh - V_SG with the 16/2 tails} 260 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 -400 0 0 {name=R1 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 620 -430 0 0 {name=l180 sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 620 -370 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {146 um like the loads, 58 uA and 0.19 mW at 3.3 V} 680 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -400 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -430 0 0 {name=l182 sig_type=std_logic lab=vddh}
-C {devices/lab_pin.sym} 1040 -370 0 0 {name=l183 sig_type=std_logic lab=vbias}
-T {600 fF from vddh, so the tails follow vddh steps} 1100 -350 0 0 0.2 0.2 {}
+C {devices/opin.sym} 480 0 0 0 {name=p1 lab=vbias}
+C {devices/iopin.sym} -280 -180 0 1 {name=p2 lab=vddh}
+C {devices/iopin.sym} -280 180 0 1 {name=p3 lab=vss}
+C {mos/hv_pmos.sym} 0 -80 2 1 {name=M1 w=40u l=2u ng=1 m=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R1 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 280 -80 0 1 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+N -280 -180 20 -180 {lab=vddh}
+N 20 -180 140 -180 {lab=vddh}
+N 140 -180 280 -180 {lab=vddh}
+N 20 -180 20 -110 {lab=vddh}
+N 20 -80 140 -80 {lab=vddh}
+N 140 -180 140 -80 {lab=vddh}
+N 280 -180 280 -110 {lab=vddh}
+N 20 -50 20 0 {lab=vbias}
+N -40 -80 -20 -80 {lab=vbias}
+N -40 -80 -40 0 {lab=vbias}
+N -40 0 20 0 {lab=vbias}
+N 20 0 20 50 {lab=vbias}
+N 20 0 280 0 {lab=vbias}
+N 280 -50 280 0 {lab=vbias}
+N 280 0 480 0 {lab=vbias}
+N 20 110 20 180 {lab=vss}
+N -280 180 20 180 {lab=vss}
+T {40/2 at 1.1 V source-gate
+V_RL follows vddh - V_SG with the 16/2 tails} -330 -120 0 0 0.2 0.2 {}
+T {146 um like the loads
+58 uA and 0.19 mW at 3.3 V} 160 60 0 0 0.2 0.2 {}
+T {600 fF from vddh, so the
+tails follow vddh steps} 320 -140 0 0 0.2 0.2 {}
