@@ -4,57 +4,91 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=set}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=reset}
-C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=q}
-C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=qb}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-C {mos/lv_pmos.sym} 200 -400 0 0 {name=M1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l60 sig_type=std_logic lab=mid1}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l61 sig_type=std_logic lab=reset}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l62 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l63 sig_type=std_logic lab=vdd}
-T {NOR q} 260 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 620 -400 0 0 {name=M2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 -430 0 0 {name=l64 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 600 -400 0 0 {name=l65 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 640 -370 0 0 {name=l66 sig_type=std_logic lab=mid1}
-C {devices/lab_pin.sym} 640 -400 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {NOR q} 680 -350 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 1040 -400 0 0 {name=M3 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -430 0 0 {name=l68 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 1020 -400 0 0 {name=l69 sig_type=std_logic lab=reset}
-C {devices/lab_pin.sym} 1060 -370 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 -400 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {NOR q} 1100 -350 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 1460 -400 0 0 {name=M4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -430 0 0 {name=l72 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 1440 -400 0 0 {name=l73 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1480 -370 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {NOR q} 1520 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 1880 -400 0 0 {name=M5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -430 0 0 {name=l76 sig_type=std_logic lab=mid2}
-C {devices/lab_pin.sym} 1860 -400 0 0 {name=l77 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 1900 -370 0 0 {name=l78 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1900 -400 0 0 {name=l79 sig_type=std_logic lab=vdd}
-T {NOR qb} 1940 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 200 -100 0 0 {name=M6 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l80 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l81 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l82 sig_type=std_logic lab=mid2}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {NOR qb} 260 -50 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 620 -100 0 0 {name=M7 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 -130 0 0 {name=l84 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 600 -100 0 0 {name=l85 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 640 -70 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -100 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {NOR qb} 680 -50 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 1040 -100 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -130 0 0 {name=l88 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l89 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 1060 -70 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 -100 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {NOR qb} 1100 -50 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -520 220 0 0 {name=p1 lab=set}
+C {devices/ipin.sym} -520 -20 0 0 {name=p2 lab=reset}
+C {devices/opin.sym} 560 -100 0 0 {name=p3 lab=q}
+C {devices/opin.sym} 560 -60 0 0 {name=p4 lab=qb}
+C {devices/iopin.sym} -520 -260 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -520 160 0 1 {name=p6 lab=vss}
+C {mos/lv_pmos.sym} -220 -200 2 1 {name=M1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} -220 -100 2 1 {name=M2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} -320 60 0 0 {name=M3 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} -100 60 0 1 {name=M4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_pmos.sym} 220 -200 2 0 {name=M5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 220 -100 2 0 {name=M6 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} 320 60 0 1 {name=M7 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 100 60 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+N -520 -260 -200 -260 {lab=vdd}
+N -200 -260 -100 -260 {lab=vdd}
+N -100 -260 100 -260 {lab=vdd}
+N 100 -260 200 -260 {lab=vdd}
+N -200 -260 -200 -230 {lab=vdd}
+N 200 -260 200 -230 {lab=vdd}
+N -200 -200 -100 -200 {lab=vdd}
+N -200 -100 -100 -100 {lab=vdd}
+N -100 -100 -100 -200 {lab=vdd}
+N -100 -200 -100 -260 {lab=vdd}
+N 200 -200 100 -200 {lab=vdd}
+N 200 -100 100 -100 {lab=vdd}
+N 100 -100 100 -200 {lab=vdd}
+N 100 -200 100 -260 {lab=vdd}
+N -200 -170 -200 -130 {lab=mid1}
+N 200 -170 200 -130 {lab=mid2}
+N -200 -70 -200 -20 {lab=q}
+N -200 -20 -200 0 {lab=q}
+N -300 0 -200 0 {lab=q}
+N -200 0 -120 0 {lab=q}
+N -300 0 -300 30 {lab=q}
+N -120 0 -120 30 {lab=q}
+N -200 -20 -120 -20 {lab=q}
+N -120 -20 -40 -20 {lab=q}
+N -40 -20 40 60 {lab=q}
+N 40 60 80 60 {lab=q}
+N 200 -70 200 -20 {lab=qb}
+N 200 -20 200 0 {lab=qb}
+N 120 0 200 0 {lab=qb}
+N 200 0 300 0 {lab=qb}
+N 300 0 300 30 {lab=qb}
+N 120 0 120 30 {lab=qb}
+N 200 -20 120 -20 {lab=qb}
+N 120 -20 40 -20 {lab=qb}
+N 40 -20 -40 60 {lab=qb}
+N -40 60 -80 60 {lab=qb}
+N -520 -20 -380 -20 {lab=reset}
+N -380 -200 -380 -20 {lab=reset}
+N -380 -20 -380 60 {lab=reset}
+N -380 -200 -240 -200 {lab=reset}
+N -380 60 -340 60 {lab=reset}
+N 380 -200 380 -20 {lab=set}
+N 380 -20 380 60 {lab=set}
+N 240 -200 380 -200 {lab=set}
+N 340 60 380 60 {lab=set}
+N -240 -100 -280 -100 {lab=qb}
+N 240 -100 280 -100 {lab=q}
+N -300 90 -300 160 {lab=vss}
+N -120 90 -120 160 {lab=vss}
+N 120 90 120 160 {lab=vss}
+N 300 90 300 160 {lab=vss}
+N -520 160 -300 160 {lab=vss}
+N -300 160 -210 160 {lab=vss}
+N -210 160 -120 160 {lab=vss}
+N -300 60 -210 60 {lab=vss}
+N -120 60 -210 60 {lab=vss}
+N -210 60 -210 160 {lab=vss}
+N -120 160 120 160 {lab=vss}
+N 120 160 210 160 {lab=vss}
+N 210 160 300 160 {lab=vss}
+N 300 60 210 60 {lab=vss}
+N 120 60 210 60 {lab=vss}
+N 210 60 210 160 {lab=vss}
+C {devices/lab_wire.sym} -200 -150 0 0 {name=l1 lab=mid1}
+C {devices/lab_wire.sym} 200 -150 0 1 {name=l2 lab=mid2}
+C {devices/lab_pin.sym} -280 -100 0 0 {name=l3 lab=qb}
+C {devices/lab_pin.sym} 280 -100 0 1 {name=l4 lab=q}
+T {NOR q} -260 -320 0 0 0.3 0.3 {}
+T {NOR qb} 160 -320 0 0 0.3 0.3 {}
+C {devices/lab_wire.sym} -120 -20 0 0 {name=l6 lab=q}
+C {devices/lab_wire.sym} 120 -20 0 1 {name=l7 lab=qb}
+N 380 -20 460 -20 {lab=set}
+N 460 -20 460 220 {lab=set}
+N -520 220 460 220 {lab=set}
