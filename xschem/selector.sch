@@ -4,59 +4,127 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=tlo}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=thi}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=sel}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=selb}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=main}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=twin}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
-C {mos/lv_nmos.sym} 200 -400 0 0 {name=M1 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l92 sig_type=std_logic lab=main}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l93 sig_type=std_logic lab=selb}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l94 sig_type=std_logic lab=tlo}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 260 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 620 -400 0 0 {name=M2 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 -430 0 0 {name=l96 sig_type=std_logic lab=main}
-C {devices/lab_pin.sym} 600 -400 0 0 {name=l97 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 640 -370 0 0 {name=l98 sig_type=std_logic lab=tlo}
-C {devices/lab_pin.sym} 640 -400 0 0 {name=l99 sig_type=std_logic lab=vdd}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 680 -350 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 1040 -400 0 0 {name=M3 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -430 0 0 {name=l100 sig_type=std_logic lab=main}
-C {devices/lab_pin.sym} 1020 -400 0 0 {name=l101 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 1060 -370 0 0 {name=l102 sig_type=std_logic lab=thi}
-C {devices/lab_pin.sym} 1060 -400 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 1100 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 1460 -400 0 0 {name=M4 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -430 0 0 {name=l104 sig_type=std_logic lab=main}
-C {devices/lab_pin.sym} 1440 -400 0 0 {name=l105 sig_type=std_logic lab=selb}
-C {devices/lab_pin.sym} 1480 -370 0 0 {name=l106 sig_type=std_logic lab=thi}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l107 sig_type=std_logic lab=vdd}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 1520 -350 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 1880 -400 0 0 {name=M5 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -430 0 0 {name=l108 sig_type=std_logic lab=twin}
-C {devices/lab_pin.sym} 1860 -400 0 0 {name=l109 sig_type=std_logic lab=selb}
-C {devices/lab_pin.sym} 1900 -370 0 0 {name=l110 sig_type=std_logic lab=thi}
-C {devices/lab_pin.sym} 1900 -400 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 1940 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 200 -100 0 0 {name=M6 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l112 sig_type=std_logic lab=twin}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l113 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l114 sig_type=std_logic lab=thi}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l115 sig_type=std_logic lab=vdd}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 260 -50 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 620 -100 0 0 {name=M7 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 -130 0 0 {name=l116 sig_type=std_logic lab=twin}
-C {devices/lab_pin.sym} 600 -100 0 0 {name=l117 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 640 -70 0 0 {name=l118 sig_type=std_logic lab=tlo}
-C {devices/lab_pin.sym} 640 -100 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 680 -50 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 1040 -100 0 0 {name=M8 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -130 0 0 {name=l120 sig_type=std_logic lab=twin}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l121 sig_type=std_logic lab=selb}
-C {devices/lab_pin.sym} 1060 -70 0 0 {name=l122 sig_type=std_logic lab=tlo}
-C {devices/lab_pin.sym} 1060 -100 0 0 {name=l123 sig_type=std_logic lab=vdd}
-T {L 0.5 um NMOS, L 0.3 um PMOS, reverse short-channel effect lowers Vth, 7 kOhm worst at ss_cold mid-scale} 1100 -50 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=tlo}
+C {devices/ipin.sym} -400 0 0 0 {name=p2 lab=thi}
+C {devices/ipin.sym} -400 -800 0 0 {name=p3 lab=sel}
+C {devices/ipin.sym} -400 -760 0 0 {name=p4 lab=selb}
+C {devices/opin.sym} 500 -400 0 0 {name=p5 lab=main}
+C {devices/opin.sym} 500 400 0 0 {name=p6 lab=twin}
+C {devices/iopin.sym} -400 -880 0 1 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 840 0 1 {name=p8 lab=vss}
+C {mos/lv_nmos.sym} 0 -470 1 1 {name=M1 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_pmos.sym} 0 -730 1 0 {name=M2 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} 0 -70 1 1 {name=M3 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_pmos.sym} 0 -330 1 0 {name=M4 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} 0 330 1 1 {name=M5 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_pmos.sym} 0 70 1 0 {name=M6 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} 0 730 1 1 {name=M7 w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_pmos.sym} 0 470 1 0 {name=M8 w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+N -50 -710 -30 -710 {lab=tlo}
+N -50 -490 -30 -490 {lab=tlo}
+N -50 -710 -50 -600 {lab=tlo}
+N -50 -600 -50 -490 {lab=tlo}
+N 30 -710 50 -710 {lab=main}
+N 30 -490 50 -490 {lab=main}
+N 50 -710 50 -600 {lab=main}
+N 50 -600 50 -490 {lab=main}
+N 0 -710 0 -700 {lab=vdd}
+N 0 -700 -10 -700 {lab=vdd}
+N -10 -700 -10 -620 {lab=vdd}
+N 0 -490 0 -500 {lab=vss}
+N 0 -500 -10 -500 {lab=vss}
+N -10 -500 -10 -580 {lab=vss}
+N 0 -750 0 -770 {lab=sel}
+N 0 -450 0 -430 {lab=selb}
+N 50 -600 300 -600 {lab=main}
+N -50 -310 -30 -310 {lab=thi}
+N -50 -90 -30 -90 {lab=thi}
+N -50 -310 -50 -200 {lab=thi}
+N -50 -200 -50 -90 {lab=thi}
+N 30 -310 50 -310 {lab=main}
+N 30 -90 50 -90 {lab=main}
+N 50 -310 50 -200 {lab=main}
+N 50 -200 50 -90 {lab=main}
+N 0 -310 0 -300 {lab=vdd}
+N 0 -300 -10 -300 {lab=vdd}
+N -10 -300 -10 -220 {lab=vdd}
+N 0 -90 0 -100 {lab=vss}
+N 0 -100 -10 -100 {lab=vss}
+N -10 -100 -10 -180 {lab=vss}
+N 0 -350 0 -370 {lab=selb}
+N 0 -50 0 -30 {lab=sel}
+N 50 -200 300 -200 {lab=main}
+N -50 90 -30 90 {lab=thi}
+N -50 310 -30 310 {lab=thi}
+N -50 90 -50 200 {lab=thi}
+N -50 200 -50 310 {lab=thi}
+N 30 90 50 90 {lab=twin}
+N 30 310 50 310 {lab=twin}
+N 50 90 50 200 {lab=twin}
+N 50 200 50 310 {lab=twin}
+N 0 90 0 100 {lab=vdd}
+N 0 100 -10 100 {lab=vdd}
+N -10 100 -10 180 {lab=vdd}
+N 0 310 0 300 {lab=vss}
+N 0 300 -10 300 {lab=vss}
+N -10 300 -10 220 {lab=vss}
+N 0 50 0 30 {lab=sel}
+N 0 350 0 370 {lab=selb}
+N 50 200 300 200 {lab=twin}
+N -50 490 -30 490 {lab=tlo}
+N -50 710 -30 710 {lab=tlo}
+N -50 490 -50 600 {lab=tlo}
+N -50 600 -50 710 {lab=tlo}
+N 30 490 50 490 {lab=twin}
+N 30 710 50 710 {lab=twin}
+N 50 490 50 600 {lab=twin}
+N 50 600 50 710 {lab=twin}
+N 0 490 0 500 {lab=vdd}
+N 0 500 -10 500 {lab=vdd}
+N -10 500 -10 580 {lab=vdd}
+N 0 710 0 700 {lab=vss}
+N 0 700 -10 700 {lab=vss}
+N -10 700 -10 620 {lab=vss}
+N 0 450 0 430 {lab=selb}
+N 0 750 0 770 {lab=sel}
+N 50 600 300 600 {lab=twin}
+N -400 -600 -50 -600 {lab=tlo}
+N -400 0 -150 0 {lab=thi}
+N -150 -200 -150 0 {lab=thi}
+N -150 0 -150 200 {lab=thi}
+N -150 -200 -50 -200 {lab=thi}
+N -150 200 -50 200 {lab=thi}
+N -50 600 -100 600 {lab=tlo}
+N 300 -600 300 -400 {lab=main}
+N 300 -400 300 -200 {lab=main}
+N 300 -400 500 -400 {lab=main}
+N 300 200 300 400 {lab=twin}
+N 300 400 300 600 {lab=twin}
+N 300 400 500 400 {lab=twin}
+C {devices/lab_pin.sym} -10 -620 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -10 -580 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 0 -770 0 1 {name=l3 lab=sel}
+C {devices/lab_pin.sym} 0 -430 0 1 {name=l4 lab=selb}
+C {devices/lab_pin.sym} -10 -220 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} -10 -180 0 1 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l7 lab=selb}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l8 lab=sel}
+C {devices/lab_pin.sym} -10 180 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} -10 220 0 1 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l11 lab=sel}
+C {devices/lab_pin.sym} 0 370 0 1 {name=l12 lab=selb}
+C {devices/lab_pin.sym} -10 580 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} -10 620 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 0 430 0 1 {name=l15 lab=selb}
+C {devices/lab_pin.sym} 0 770 0 1 {name=l16 lab=sel}
+C {devices/lab_pin.sym} -100 600 0 0 {name=l17 lab=tlo}
+T {tlo to main
+while sel is 0} 90 -670 0 0 0.2 0.2 {}
+T {thi to main
+while sel is 1} 90 -270 0 0 0.2 0.2 {}
+T {thi to twin
+while sel is 0} 90 130 0 0 0.2 0.2 {}
+T {tlo to twin
+while sel is 1} 90 530 0 0 0.2 0.2 {}
+T {L 0.5u NMOS and L 0.3u PMOS, where the reverse short-channel effect lowers Vth
+7 kohm worst case at ss_cold mid-scale} -200 -880 0 0 0.2 0.2 {}
