@@ -18,42 +18,6 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l17 sig_type=std_logic lab=stbb}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {tail switch, on while stbb is low} 260 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 620 -400 0 0 {name=M2 w=3u l=0.5u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 -430 0 0 {name=l20 sig_type=std_logic lab=nodep}
-C {devices/lab_pin.sym} 600 -400 0 0 {name=l21 sig_type=std_logic lab=inm}
-C {devices/lab_pin.sym} 640 -370 0 0 {name=l22 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 640 -400 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {L 0.5 um for a lower threshold at the 0.38 to 0.51 V preamp output, 3 um for 4 mV offset} 680 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 1040 -400 0 0 {name=M3 w=3u l=0.5u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -430 0 0 {name=l24 sig_type=std_logic lab=nodem}
-C {devices/lab_pin.sym} 1020 -400 0 0 {name=l25 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1060 -370 0 0 {name=l26 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1060 -400 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {matches M2} 1100 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 1460 -400 0 0 {name=M4 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -430 0 0 {name=l28 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1440 -400 0 0 {name=l29 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1480 -370 0 0 {name=l30 sig_type=std_logic lab=nodep}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l31 sig_type=std_logic lab=vdd}
-T {regeneration} 1520 -350 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 1880 -400 0 0 {name=M5 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -430 0 0 {name=l32 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1860 -400 0 0 {name=l33 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1900 -370 0 0 {name=l34 sig_type=std_logic lab=nodem}
-C {devices/lab_pin.sym} 1900 -400 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {regeneration} 1940 -350 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 200 -100 0 0 {name=M6 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l36 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l37 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {regeneration} 260 -50 0 0 0.2 0.2 {}
-C {mos/lv_nmos.sym} 620 -100 0 0 {name=M7 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 -130 0 0 {name=l40 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 600 -100 0 0 {name=l41 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 640 -70 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -100 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {regeneration} 680 -50 0 0 0.2 0.2 {}
 C {mos/lv_nmos.sym} 1040 -100 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -130 0 0 {name=l44 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l45 sig_type=std_logic lab=stbb}
@@ -78,3 +42,65 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l57 sig_type=std_logic lab=stbb}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {reset} 260 250 0 0 0.2 0.2 {}
+C {mos/lv_pmos.sym} 200 500 0 0 {name=MIA1 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l_MIA1_20_-30 sig_type=std_logic lab=nodep}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l_MIA1_-20_0 sig_type=std_logic lab=inm}
+C {devices/lab_pin.sym} 220 530 0 0 {name=l_MIA1_20_30 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l_MIA1_20_0 sig_type=std_logic lab=vdd}
+C {mos/lv_pmos.sym} 480 500 0 0 {name=MIB1 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 0 {name=l_MIB1_20_-30 sig_type=std_logic lab=nodem}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l_MIB1_-20_0 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 500 530 0 0 {name=l_MIB1_20_30 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 500 500 0 0 {name=l_MIB1_20_0 sig_type=std_logic lab=vdd}
+C {mos/lv_pmos.sym} 760 500 0 0 {name=MIA2 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 470 0 0 {name=l_MIA2_20_-30 sig_type=std_logic lab=nodep}
+C {devices/lab_pin.sym} 740 500 0 0 {name=l_MIA2_-20_0 sig_type=std_logic lab=inm}
+C {devices/lab_pin.sym} 780 530 0 0 {name=l_MIA2_20_30 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l_MIA2_20_0 sig_type=std_logic lab=vdd}
+C {mos/lv_pmos.sym} 1040 500 0 0 {name=MIB2 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 470 0 0 {name=l_MIB2_20_-30 sig_type=std_logic lab=nodem}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l_MIB2_-20_0 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1060 530 0 0 {name=l_MIB2_20_30 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1060 500 0 0 {name=l_MIB2_20_0 sig_type=std_logic lab=vdd}
+T {input pair, 2 units of 1.5/0.5 um a side, common centroid. L 0.5 um for a lower threshold at the 0.38 to 0.51 V preamp output} 200 560 0 0 0.2 0.2 {}
+C {mos/lv_pmos.sym} 200 800 0 0 {name=MPA1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l_MPA1_20_-30 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l_MPA1_-20_0 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 220 830 0 0 {name=l_MPA1_20_30 sig_type=std_logic lab=nodep}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l_MPA1_20_0 sig_type=std_logic lab=vdd}
+C {mos/lv_pmos.sym} 480 800 0 0 {name=MPB1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l_MPB1_20_-30 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l_MPB1_-20_0 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 500 830 0 0 {name=l_MPB1_20_30 sig_type=std_logic lab=nodem}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l_MPB1_20_0 sig_type=std_logic lab=vdd}
+C {mos/lv_nmos.sym} 760 800 0 0 {name=MNA1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 770 0 0 {name=l_MNA1_20_-30 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 740 800 0 0 {name=l_MNA1_-20_0 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 780 830 0 0 {name=l_MNA1_20_30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l_MNA1_20_0 sig_type=std_logic lab=vss}
+C {mos/lv_nmos.sym} 1040 800 0 0 {name=MNB1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 770 0 0 {name=l_MNB1_20_-30 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l_MNB1_-20_0 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1060 830 0 0 {name=l_MNB1_20_30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l_MNB1_20_0 sig_type=std_logic lab=vss}
+C {mos/lv_pmos.sym} 1320 800 0 0 {name=MPA2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1340 770 0 0 {name=l_MPA2_20_-30 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=l_MPA2_-20_0 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 1340 830 0 0 {name=l_MPA2_20_30 sig_type=std_logic lab=nodep}
+C {devices/lab_pin.sym} 1340 800 0 0 {name=l_MPA2_20_0 sig_type=std_logic lab=vdd}
+C {mos/lv_pmos.sym} 1600 800 0 0 {name=MPB2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l_MPB2_20_-30 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l_MPB2_-20_0 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l_MPB2_20_30 sig_type=std_logic lab=nodem}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l_MPB2_20_0 sig_type=std_logic lab=vdd}
+C {mos/lv_nmos.sym} 1880 800 0 0 {name=MNA2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1900 770 0 0 {name=l_MNA2_20_-30 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1860 800 0 0 {name=l_MNA2_-20_0 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 1900 830 0 0 {name=l_MNA2_20_30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 800 0 0 {name=l_MNA2_20_0 sig_type=std_logic lab=vss}
+C {mos/lv_nmos.sym} 2160 800 0 0 {name=MNB2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 770 0 0 {name=l_MNB2_20_-30 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 2140 800 0 0 {name=l_MNB2_-20_0 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2180 830 0 0 {name=l_MNB2_20_30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 800 0 0 {name=l_MNB2_20_0 sig_type=std_logic lab=vss}
+T {regeneration, 2 units a side of PMOS 1/0.13 and NMOS 1/0.13 um. Units halve the share of the length draw, which dominates at L 0.13 um} 200 860 0 0 0.2 0.2 {}
