@@ -5,6 +5,7 @@ emeref trip point at one tap, converter bisection and stepped sweep
 
 .param tap=32
 .param approach=1
+.param center_mv=1000
 .param step_max=1n
 .param lsb=12.5m
 .param vtap_ideal={0.2+tap*lsb}
@@ -40,6 +41,7 @@ vin_supply vin_source 0 pwl(
 .option klu
 .csparam tap={tap}
 .csparam approach={approach}
+.csparam center_mv={center_mv}
 .csparam vtap_ideal={vtap_ideal}
 .csparam lsb={lsb}
 .csparam clock_delay={clock_delay}
@@ -84,6 +86,11 @@ set period = "$&clock_period"
 set ones = 0
 set zeros = 0
 
+* a centre given in mV skips the search and sweeps around it
+if center_mv < 999
+  let trip = vtap_ideal + center_mv * 1m
+  set trip = "$&trip"
+else
 * bisect: each step is a preset conversion one LSB away on the approach side, then the test
 foreach step 1 2 3 4 5 6 7 8
   let mid = ($lo + $hi) / 2
@@ -123,6 +130,8 @@ if ($ones = 0) | ($zeros = 0) | ($lo = $low_edge) | ($hi = $high_edge)
 end
 echo "trip_mv = $&trip_mv"
 
+end
+
 * sweep across the trip point in the approach direction, 0.5 mV a conversion
 foreach j 0 1 2 3 4 5 6 7 8 9
   let level = $trip + $approach * ($j - 5) * 0.5m
@@ -141,7 +150,7 @@ foreach j 1 2 3 4 5 6 7 8 9
   if dread > half
     set bit = 1
   end
-  if ($previous >= 0) & ($bit != $previous)
+  if ($previous >= 0) & ($bit <> $previous)
     let count = $changes + 1
     set changes = "$&count"
   end

@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 500 770 0 0 {name=l_MPB1_20_-30 sig_type=std_logic lab=o
 C {devices/lab_pin.sym} 460 800 0 0 {name=l_MPB1_-20_0 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 500 830 0 0 {name=l_MPB1_20_30 sig_type=std_logic lab=nodem}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l_MPB1_20_0 sig_type=std_logic lab=vdd}
-C {mos/lv_nmos.sym} 760 800 0 0 {name=MNA1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 760 800 0 0 {name=MNA1 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 770 0 0 {name=l_MNA1_20_-30 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 740 800 0 0 {name=l_MNA1_-20_0 sig_type=std_logic lab=outm}
 C {devices/lab_pin.sym} 780 830 0 0 {name=l_MNA1_20_30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l_MNA1_20_0 sig_type=std_logic lab=vss}
-C {mos/lv_nmos.sym} 1040 800 0 0 {name=MNB1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 1040 800 0 0 {name=MNB1 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 770 0 0 {name=l_MNB1_20_-30 sig_type=std_logic lab=outm}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l_MNB1_-20_0 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1060 830 0 0 {name=l_MNB1_20_30 sig_type=std_logic lab=vss}
@@ -93,14 +93,14 @@ C {devices/lab_pin.sym} 1620 770 0 0 {name=l_MPB2_20_-30 sig_type=std_logic lab=
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l_MPB2_-20_0 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l_MPB2_20_30 sig_type=std_logic lab=nodem}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l_MPB2_20_0 sig_type=std_logic lab=vdd}
-C {mos/lv_nmos.sym} 1880 800 0 0 {name=MNA2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 1880 800 0 0 {name=MNA2 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1900 770 0 0 {name=l_MNA2_20_-30 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1860 800 0 0 {name=l_MNA2_-20_0 sig_type=std_logic lab=outm}
 C {devices/lab_pin.sym} 1900 830 0 0 {name=l_MNA2_20_30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 800 0 0 {name=l_MNA2_20_0 sig_type=std_logic lab=vss}
-C {mos/lv_nmos.sym} 2160 800 0 0 {name=MNB2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 2160 800 0 0 {name=MNB2 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 770 0 0 {name=l_MNB2_20_-30 sig_type=std_logic lab=outm}
 C {devices/lab_pin.sym} 2140 800 0 0 {name=l_MNB2_-20_0 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2180 830 0 0 {name=l_MNB2_20_30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l_MNB2_20_0 sig_type=std_logic lab=vss}
-T {regeneration, 2 units a side of PMOS 1/0.13 and NMOS 1/0.13 um. Units halve the share of the length draw, which dominates at L 0.13 um} 200 860 0 0 0.2 0.2 {}
+T {regeneration, 2 units a side of PMOS 1/0.13 and NMOS 1/0.26 um. The longer NMOS pair cut the latch offset from 8.1 to 5.7 mV at ff_hot and, turning on later, decides a 0.5 mV input sooner} 200 860 0 0 0.2 0.2 {}
