@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists test staircase signoff clean
+.PHONY: all venv netlists test staircase signoff layout clean
 
 all: netlists
 
@@ -32,6 +32,20 @@ build/netlists/%.spice: xschem/%.sch $(SCHEMATICS)
 	@xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(CURDIR)/$(@D) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || (echo "$@: xschem wrote no netlist"; exit 1)
 	@! grep -n "IS MISSING" $@ || (echo "$@: missing symbol"; exit 1)
+
+# slice layout; the GDS gets the EXTBlock layer that Magic leaves out
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@echo "layout slice"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > $(@D)/magic.log 2>&1 || (tail -20 $(@D)/magic.log; exit 1)
+	@grep -q "^wrote " $(@D)/magic.log || (tail -20 $(@D)/magic.log; exit 1)
+	@grep "^slice:\|^placed\|^32 slices" $(@D)/magic.log
+	@$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

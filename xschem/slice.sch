@@ -21,14 +21,6 @@ C {preamp.sym} 0 -200 0 0 {name=x2}
 C {preamp.sym} 0 200 0 0 {name=x3}
 C {strongarm.sym} 480 -200 0 0 {name=x4}
 C {srlatch.sym} 960 -200 0 0 {name=x5}
-C {capa.sym} 200 -230 2 1 {name=C1 value=10f m=1}
-C {capa.sym} 250 -150 0 0 {name=C2 value=10f m=1}
-C {capa.sym} 200 170 2 1 {name=C3 value=10f m=1}
-C {capa.sym} 250 250 0 0 {name=C4 value=10f m=1}
-C {capa.sym} -200 -150 0 0 {name=C5 value=10f m=1}
-C {capa.sym} -230 250 0 0 {name=C6 value=10f m=1}
-C {capa.sym} 700 -230 2 1 {name=C7 value=3f m=1}
-C {capa.sym} 760 -150 0 0 {name=C8 value=3f m=1}
 N -700 -200 -80 -200 {lab=vhold}
 N -700 0 -480 0 {lab=tlo}
 N -700 20 -480 20 {lab=thi}
