@@ -2,6 +2,7 @@
 
 CELLS := sampler ladder slice bias clockgen steer
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SUBCIRCUITS := build/netlists/ladder_subckt.spice build/netlists/bias_subckt.spice
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym xschem/mos/*.sym)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -23,7 +24,7 @@ $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SUBCIRCUITS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlists/%.spice: xschem/%.sch $(SCHEMATICS)
@@ -32,6 +33,10 @@ build/netlists/%.spice: xschem/%.sch $(SCHEMATICS)
 	@xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(CURDIR)/$(@D) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || (echo "$@: xschem wrote no netlist"; exit 1)
 	@! grep -n "IS MISSING" $@ || (echo "$@: missing symbol"; exit 1)
+
+# the slice's sign-off simulates the ladder and the bias cell as plain subcircuits
+build/netlists/%_subckt.spice: build/netlists/%.spice
+	@sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # slice layout; the GDS gets the EXTBlock layer that Magic leaves out
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

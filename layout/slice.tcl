@@ -44,6 +44,9 @@ set tail_pitch 3.4
 set load_pitch 2.0
 set lv_gap 0.4
 set track_pitch 0.6
+set latch_track_pitch 0.7
+set latch_x 6.0
+set latch_pitch 1.5
 set track_width 0.28
 set channel_margin 0.45
 set column_pitch 0.7
@@ -218,12 +221,20 @@ foreach net $load_order {
 }
 set load_x [expr {($slice_width - [llength $load_order] * $load_pitch) / 2 + $load_pitch / 2}]
 
-# PMOS row: selector, StrongARM, SR latch
-set prow {}
-lappend prow [mos_unit sel_p2 sg13_lv_pmos $select_pw $select_pl $main_low_p ref_main tlo up]
-lappend prow [mos_unit sel_p8 sg13_lv_pmos $select_pw $select_pl $main_high_p ref_twin tlo up]
-lappend prow [mos_unit sel_p4 sg13_lv_pmos $select_pw $select_pl $main_high_p ref_main thi up]
-lappend prow [mos_unit sel_p6 sg13_lv_pmos $select_pw $select_pl $main_low_p ref_twin thi up]
+# selector row, PMOS in their own well on the left
+set select_row {}
+lappend select_row [mos_unit sel_p2 sg13_lv_pmos $select_pw $select_pl $main_low_p ref_main tlo up]
+lappend select_row [mos_unit sel_p8 sg13_lv_pmos $select_pw $select_pl $main_high_p ref_twin tlo up]
+lappend select_row [mos_unit sel_p4 sg13_lv_pmos $select_pw $select_pl $main_high_p ref_main thi up]
+lappend select_row [mos_unit sel_p6 sg13_lv_pmos $select_pw $select_pl $main_low_p ref_twin thi up]
+set select_nmos {}
+lappend select_nmos [mos_unit sel_n1 sg13_lv_nmos $select_nw $select_nl $main_low_n ref_main tlo up]
+lappend select_nmos [mos_unit sel_n7 sg13_lv_nmos $select_nw $select_nl $main_high_n ref_twin tlo up]
+lappend select_nmos [mos_unit sel_n3 sg13_lv_nmos $select_nw $select_nl $main_high_n ref_main thi up]
+lappend select_nmos [mos_unit sel_n5 sg13_lv_nmos $select_nw $select_nl $main_low_n ref_twin thi up]
+
+# StrongARM input pair, common-centroid
+set sa_inputs {}
 set input_pattern {}
 for {set i 0} {$i < $sa_input_units / 2} {incr i} {
     lappend input_pattern A B B A
@@ -236,51 +247,48 @@ set count(B) 0
 foreach half $input_pattern {
     incr count($half)
     if {$half eq "A"} {
-        lappend prow [mos_unit sa_ia$count(A) sg13_lv_pmos $sa_input_w $sa_input_l pre_m nodep sa_tail up]
+        lappend sa_inputs [mos_unit sa_ia$count(A) sg13_lv_pmos $sa_input_w $sa_input_l pre_m nodep sa_tail up]
     } else {
-        lappend prow [mos_unit sa_ib$count(B) sg13_lv_pmos $sa_input_w $sa_input_l pre_p nodem sa_tail up]
+        lappend sa_inputs [mos_unit sa_ib$count(B) sg13_lv_pmos $sa_input_w $sa_input_l pre_p nodem sa_tail up]
     }
 }
-lappend prow [mos_unit sa_tail sg13_lv_pmos $sa_tail_w $sa_tail_l stbb sa_tail vdd up]
-set count(A) 0
-set count(B) 0
-foreach half [lrange {A B B A A B B A} 0 [expr {2 * $sa_cross_units - 1}]] {
-    incr count($half)
-    if {$half eq "A"} {
-        lappend prow [mos_unit sa_pa$count(A) sg13_lv_pmos $sa_cross_pw $sa_cross_pl reset set nodep up]
-    } else {
-        lappend prow [mos_unit sa_pb$count(B) sg13_lv_pmos $sa_cross_pw $sa_cross_pl set reset nodem up]
-    }
-}
-lappend prow [mos_unit sr_p1 sg13_lv_pmos $sr_pw $sr_pl reset sr_mid1 vdd up]
-lappend prow [mos_unit sr_p2 sg13_lv_pmos $sr_pw $sr_pl db d sr_mid1 up]
-lappend prow [mos_unit sr_p6 sg13_lv_pmos $sr_pw $sr_pl d db sr_mid2 up]
-lappend prow [mos_unit sr_p5 sg13_lv_pmos $sr_pw $sr_pl set sr_mid2 vdd up]
 
-# NMOS row
-set nrow {}
-lappend nrow [mos_unit sel_n1 sg13_lv_nmos $select_nw $select_nl $main_low_n ref_main tlo down]
-lappend nrow [mos_unit sel_n7 sg13_lv_nmos $select_nw $select_nl $main_high_n ref_twin tlo down]
-lappend nrow [mos_unit sel_n3 sg13_lv_nmos $select_nw $select_nl $main_high_n ref_main thi down]
-lappend nrow [mos_unit sel_n5 sg13_lv_nmos $select_nw $select_nl $main_low_n ref_twin thi down]
-lappend nrow [mos_unit sa_rst_set sg13_lv_nmos $sa_reset_w $sa_reset_l stbb set vss down]
-lappend nrow [mos_unit sa_rst_p sg13_lv_nmos $sa_reset_w $sa_reset_l stbb nodep vss down]
+# cross-coupled pairs, PMOS above NMOS
+set cross_pattern [lrange {A B B A A B B A} 0 [expr {2 * $sa_cross_units - 1}]]
+set sa_cross_p {}
+set sa_cross_n {}
 set count(A) 0
 set count(B) 0
-foreach half [lrange {A B B A A B B A} 0 [expr {2 * $sa_cross_units - 1}]] {
+foreach half $cross_pattern {
     incr count($half)
     if {$half eq "A"} {
-        lappend nrow [mos_unit sa_na$count(A) sg13_lv_nmos $sa_cross_nw $sa_cross_nl reset set vss down]
+        lappend sa_cross_p [mos_unit sa_pa$count(A) sg13_lv_pmos $sa_cross_pw $sa_cross_pl reset set nodep up]
+        lappend sa_cross_n [mos_unit sa_na$count(A) sg13_lv_nmos $sa_cross_nw $sa_cross_nl reset set vss down]
     } else {
-        lappend nrow [mos_unit sa_nb$count(B) sg13_lv_nmos $sa_cross_nw $sa_cross_nl set reset vss down]
+        lappend sa_cross_p [mos_unit sa_pb$count(B) sg13_lv_pmos $sa_cross_pw $sa_cross_pl set reset nodem up]
+        lappend sa_cross_n [mos_unit sa_nb$count(B) sg13_lv_nmos $sa_cross_nw $sa_cross_nl set reset vss down]
     }
 }
-lappend nrow [mos_unit sa_rst_m sg13_lv_nmos $sa_reset_w $sa_reset_l stbb nodem vss down]
-lappend nrow [mos_unit sa_rst_reset sg13_lv_nmos $sa_reset_w $sa_reset_l stbb reset vss down]
-lappend nrow [mos_unit sr_n3 sg13_lv_nmos $sr_nw $sr_nl reset d vss down]
-lappend nrow [mos_unit sr_n4 sg13_lv_nmos $sr_nw $sr_nl db d vss down]
-lappend nrow [mos_unit sr_n8 sg13_lv_nmos $sr_nw $sr_nl d db vss down]
-lappend nrow [mos_unit sr_n7 sg13_lv_nmos $sr_nw $sr_nl set db vss down]
+
+# tail and reset switches
+set sa_tail_unit [mos_unit sa_tail sg13_lv_pmos $sa_tail_w $sa_tail_l stbb sa_tail vdd up]
+set sa_resets {}
+lappend sa_resets [mos_unit sa_rst_set sg13_lv_nmos $sa_reset_w $sa_reset_l stbb set vss down]
+lappend sa_resets [mos_unit sa_rst_reset sg13_lv_nmos $sa_reset_w $sa_reset_l stbb reset vss down]
+lappend sa_resets [mos_unit sa_rst_p sg13_lv_nmos $sa_reset_w $sa_reset_l stbb nodep vss down]
+lappend sa_resets [mos_unit sa_rst_m sg13_lv_nmos $sa_reset_w $sa_reset_l stbb nodem vss down]
+
+# SR latch, PMOS above NMOS
+set sr_p {}
+lappend sr_p [mos_unit sr_p1 sg13_lv_pmos $sr_pw $sr_pl reset sr_mid1 vdd up]
+lappend sr_p [mos_unit sr_p2 sg13_lv_pmos $sr_pw $sr_pl db d sr_mid1 up]
+lappend sr_p [mos_unit sr_p6 sg13_lv_pmos $sr_pw $sr_pl d db sr_mid2 up]
+lappend sr_p [mos_unit sr_p5 sg13_lv_pmos $sr_pw $sr_pl set sr_mid2 vdd up]
+set sr_n {}
+lappend sr_n [mos_unit sr_n3 sg13_lv_nmos $sr_nw $sr_nl reset d vss down]
+lappend sr_n [mos_unit sr_n4 sg13_lv_nmos $sr_nw $sr_nl db d vss down]
+lappend sr_n [mos_unit sr_n8 sg13_lv_nmos $sr_nw $sr_nl d db vss down]
+lappend sr_n [mos_unit sr_n7 sg13_lv_nmos $sr_nw $sr_nl set db vss down]
 
 # start the cell
 cellname create slice
@@ -442,16 +450,37 @@ plan_row loads [at_pitch $load_units $load_x $load_pitch] $load_nets
 take 0.6
 
 # latch well, its tap and the PMOS row
+set track_pitch $latch_track_pitch
 set lv_well_top $cursor
 take 0.3
 plan_tap vdd ntap 1.6 [expr {$slice_width - 1.6}] 0.6
-set prow_placed [packed $prow 1.6 $lv_gap]
-plan_row prow $prow_placed {sel selb stbb pre_m pre_p}
-set lv_well_bottom [expr {[lindex $planned_rows end 2] + [lindex [device {*}[lindex $prow 0 1]] 1 1] - 0.3}]
+set latch_order {set nodep stbb reset nodem vdd vss d db pre_m pre_p}
+set cross_x [expr {$latch_x + [llength $sr_p] * $latch_pitch}]
+set rest_x [expr {$cross_x + [llength $sa_cross_p] * $latch_pitch}]
+set prow_placed [concat \
+    [at_pitch $sr_p $latch_x $latch_pitch] \
+    [at_pitch $sa_cross_p $cross_x $latch_pitch] \
+    [packed [list {*}$sa_inputs $sa_tail_unit] $rest_x $lv_gap]]
+plan_row prow $prow_placed $latch_order
+set lv_well_bottom [expr {[lindex $planned_rows end 2] + [lindex [device {*}[lindex $sa_tail_unit 1]] 1 1] - 0.3}]
 
 # NMOS row and the substrate tap
-plan_row nrow [packed $nrow 1.6 $lv_gap] {vss}
+plan_row nrow [concat \
+    [at_pitch $sr_n $latch_x $latch_pitch] \
+    [at_pitch $sa_cross_n $cross_x $latch_pitch] \
+    [at_pitch $sa_resets [expr {$rest_x + 0.4}] $latch_pitch]] $latch_order
 plan_tap vss ptap 1.6 [expr {$slice_width - 1.6}] 0.6
+take 1.0
+
+# selector with its own well and tap
+set select_placed [packed $select_row 1.6 $lv_gap]
+set select_well_x2 [expr {[lindex $select_placed end 1] + [lindex [device {*}[lindex $select_row end 1]] 1 2] + 0.3}]
+set select_placed [concat $select_placed [packed $select_nmos [expr {$select_well_x2 + 1.0}] $lv_gap]]
+set select_well_top $cursor
+take 0.3
+plan_tap vdd ntap 1.6 [expr {$select_well_x2 - 0.7}] 0.6
+plan_row select $select_placed {sel selb ref_main ref_twin}
+set select_well_bottom [expr {[lindex $planned_rows end 2] + [lindex [device {*}[lindex $select_row 0 1]] 1 1] - 0.3}]
 take 0.4
 
 # bottom straps
@@ -546,6 +575,7 @@ lappend taps [list vss ring $ring_x1 $ring_x2 [expr {$ring_bottom + $ring_width 
 # wells
 rect nwell $hv_well_x1 $hv_well_bottom $hv_well_x2 $hv_well_top
 rect nwell 1.0 $lv_well_bottom [expr {$slice_width - 1.0}] $lv_well_top
+rect nwell 1.0 $select_well_bottom $select_well_x2 $select_well_top
 
 # taps
 foreach tap $taps {
@@ -585,13 +615,15 @@ foreach tap $taps {
     lassign $tap net kind x1 x2 y height
     dict lappend places $net [list tap $y [expr {($x1 + $x2) / 2.0}]]
 }
-set edge_ports {tlo thi d}
+set edge_ports {tlo thi}
 
 set column_hints [dict create \
     pre_m [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 - 0.35}] \
     pre_p [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 + 0.35}] \
     twin_m [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 - 0.35}] \
-    twin_p [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 + 0.35}]]
+    twin_p [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 + 0.35}] \
+    set [expr {$cross_x - $latch_pitch / 2.0}] \
+    reset [expr {$rest_x - $latch_pitch / 2.0}]]
 
 set free_columns {}
 for {set x $column_first} {$x <= $slice_width - $column_first} {set x [expr {$x + $column_pitch}]} {
@@ -625,6 +657,7 @@ dict for {net x} $column_hints {
 }
 
 set columns {}
+set tap_columns {}
 dict for {net list} $places {
     set edge [expr {[lsearch -exact $edge_ports $net] >= 0}]
     if {[llength $list] < 2 && !$edge} {
@@ -657,6 +690,12 @@ dict for {net list} $places {
                 square via3 $x $y 0.1
             }
             tap {
+                set tap_x1 [lindex [lsearch -inline -index 4 [lsearch -all -inline -index 0 $taps $net] $y] 2]
+                set tap_x2 [lindex [lsearch -inline -index 4 [lsearch -all -inline -index 0 $taps $net] $y] 3]
+                if {$x < $tap_x1 + 0.3 || $x > $tap_x2 - 0.3} {
+                    lappend tap_columns [list $net $y [expr {($tap_x1 + $tap_x2) / 2.0}]]
+                    continue
+                }
                 square metal2 $x $y 0.2
                 square metal3 $x $y 0.2
                 square via1 $x $y 0.1
@@ -675,6 +714,20 @@ dict for {net list} $places {
     }
     rect metal4 [expr {$x - $column_width / 2.0}] $y1 [expr {$x + $column_width / 2.0}] $y2
     dict set columns $net [list $x $y1 $y2]
+}
+
+# a tap out of reach of its net's column gets its own column down to the strap
+foreach item $tap_columns {
+    lassign $item net y center
+    set x [take_column $center]
+    set strap_y [lindex [lsearch -inline -index 0 $straps $net] 1]
+    square metal2 $x $y 0.2
+    square metal3 $x $y 0.2
+    square via1 $x $y 0.1
+    square via2 $x $y 0.1
+    square via3 $x $y 0.1
+    square via3 $x $strap_y 0.1
+    rect metal4 [expr {$x - $column_width / 2.0}] [expr {min($y, $strap_y) - 0.15}] [expr {$x + $column_width / 2.0}] [expr {max($y, $strap_y) + 0.15}]
 }
 
 # tracks, drawn last to cover their columns
@@ -696,7 +749,8 @@ foreach net $port_order {
         label $net c metal3
     } else {
         lassign [dict get $columns $net] x y1 y2
-        box values [snap [expr {$x - $column_width / 2.0}]] 0 [snap [expr {$x + $column_width / 2.0}]] 0.5
+        set y_low [expr {$y1 + $y_offset}]
+        box values [snap [expr {$x - $column_width / 2.0}]] [snap $y_low] [snap [expr {$x + $column_width / 2.0}]] [snap [expr {$y_low + 0.5}]]
         label $net c metal4
     }
     port make $index
