@@ -280,15 +280,15 @@ lappend sa_resets [mos_unit sa_rst_m sg13_lv_nmos $sa_reset_w $sa_reset_l stbb n
 
 # SR latch, PMOS above NMOS
 set sr_p {}
-lappend sr_p [mos_unit sr_p1 sg13_lv_pmos $sr_pw $sr_pl reset sr_mid1 vdd up]
 lappend sr_p [mos_unit sr_p2 sg13_lv_pmos $sr_pw $sr_pl db d sr_mid1 up]
-lappend sr_p [mos_unit sr_p6 sg13_lv_pmos $sr_pw $sr_pl d db sr_mid2 up]
+lappend sr_p [mos_unit sr_p1 sg13_lv_pmos $sr_pw $sr_pl reset sr_mid1 vdd up]
 lappend sr_p [mos_unit sr_p5 sg13_lv_pmos $sr_pw $sr_pl set sr_mid2 vdd up]
+lappend sr_p [mos_unit sr_p6 sg13_lv_pmos $sr_pw $sr_pl d db sr_mid2 up]
 set sr_n {}
-lappend sr_n [mos_unit sr_n3 sg13_lv_nmos $sr_nw $sr_nl reset d vss down]
 lappend sr_n [mos_unit sr_n4 sg13_lv_nmos $sr_nw $sr_nl db d vss down]
-lappend sr_n [mos_unit sr_n8 sg13_lv_nmos $sr_nw $sr_nl d db vss down]
+lappend sr_n [mos_unit sr_n3 sg13_lv_nmos $sr_nw $sr_nl reset d vss down]
 lappend sr_n [mos_unit sr_n7 sg13_lv_nmos $sr_nw $sr_nl set db vss down]
+lappend sr_n [mos_unit sr_n8 sg13_lv_nmos $sr_nw $sr_nl d db vss down]
 
 # start the cell
 cellname create slice
@@ -316,6 +316,18 @@ proc packed {units x_start gap} {
         set x [expr {$x + [lindex $bbox 2] + $gap}]
     }
     return $placed
+}
+
+proc centered {units center gap} {
+    set placed [packed $units 0.0 $gap]
+    set last [lindex $placed end]
+    set right [expr {[lindex $last 1] + [lindex [device {*}[lindex $last 0 1]] 1 2]}]
+    set shift [expr {$center - $right / 2.0}]
+    set moved {}
+    foreach item $placed {
+        lappend moved [list [lindex $item 0] [snap [expr {[lindex $item 1] + $shift}]]]
+    }
+    return $moved
 }
 
 proc channel_nets {placed direction} {
@@ -457,11 +469,11 @@ plan_tap vdd ntap 1.6 [expr {$slice_width - 1.6}] 0.6
 set latch_order {set nodep stbb reset nodem vdd vss d db pre_m pre_p}
 set cross_x [expr {$latch_x + [llength $sr_p] * $latch_pitch}]
 set rest_x [expr {$cross_x + [llength $sa_cross_p] * $latch_pitch}]
-set prow_placed [concat \
+set cross_center [expr {$cross_x + ([llength $sa_cross_p] - 1) * $latch_pitch / 2.0}]
+plan_row prow [concat \
     [at_pitch $sr_p $latch_x $latch_pitch] \
     [at_pitch $sa_cross_p $cross_x $latch_pitch] \
-    [packed [list {*}$sa_inputs $sa_tail_unit] $rest_x $lv_gap]]
-plan_row prow $prow_placed $latch_order
+    [packed [list {*}$sa_inputs $sa_tail_unit] $rest_x $lv_gap]] $latch_order
 set lv_well_bottom [expr {[lindex $planned_rows end 2] + [lindex [device {*}[lindex $sa_tail_unit 1]] 1 1] - 0.3}]
 
 # NMOS row and the substrate tap
@@ -508,6 +520,7 @@ proc extend_track {key x} {
     }
 }
 
+set track_channels {}
 set instance_count 0
 foreach planned $planned_rows {
     lassign $planned name placed y_row up down
@@ -542,6 +555,7 @@ foreach planned $planned_rows {
             }
             square via2 $px $ty_track 0.1
             extend_track [list $net $ty_track] $px
+            dict set track_channels [list $net $ty_track] [list $name $dir]
         }
     }
 }
@@ -618,22 +632,26 @@ foreach tap $taps {
 set edge_ports {tlo thi}
 
 set column_hints [dict create \
-    pre_m [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 - 0.35}] \
-    pre_p [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 + 0.35}] \
-    twin_m [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 - 0.35}] \
-    twin_p [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 + 0.35}] \
+    pre_m [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 - $column_pitch}] \
+    pre_p [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
+    twin_m [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 - $column_pitch}] \
+    twin_p [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
     set [expr {$cross_x - $latch_pitch / 2.0}] \
-    reset [expr {$rest_x - $latch_pitch / 2.0}]]
+    reset [expr {$rest_x - $latch_pitch / 2.0}] \
+    vdd 2.4]
 
 set free_columns {}
 for {set x $column_first} {$x <= $slice_width - $column_first} {set x [expr {$x + $column_pitch}]} {
     lappend free_columns [snap $x]
 }
 
-proc take_column {preferred} {
+proc take_column {preferred {low -1e9} {high 1e9}} {
     global free_columns column_pitch
     set best {}
     foreach x $free_columns {
+        if {$x < $low || $x > $high} {
+            continue
+        }
         if {$best eq {} || abs($x - $preferred) < abs($best - $preferred)} {
             set best $x
         }
@@ -693,7 +711,7 @@ dict for {net list} $places {
                 set tap_x1 [lindex [lsearch -inline -index 4 [lsearch -all -inline -index 0 $taps $net] $y] 2]
                 set tap_x2 [lindex [lsearch -inline -index 4 [lsearch -all -inline -index 0 $taps $net] $y] 3]
                 if {$x < $tap_x1 + 0.3 || $x > $tap_x2 - 0.3} {
-                    lappend tap_columns [list $net $y [expr {($tap_x1 + $tap_x2) / 2.0}]]
+                    lappend tap_columns [list $net $y $tap_x1 $tap_x2]
                     continue
                 }
                 square metal2 $x $y 0.2
@@ -714,12 +732,13 @@ dict for {net list} $places {
     }
     rect metal4 [expr {$x - $column_width / 2.0}] $y1 [expr {$x + $column_width / 2.0}] $y2
     dict set columns $net [list $x $y1 $y2]
+    puts [format "column %-10s x %6.2f, y %7.2f to %7.2f" $net $x [expr {$y1 + $y_offset}] [expr {$y2 + $y_offset}]]
 }
 
 # a tap out of reach of its net's column gets its own column down to the strap
 foreach item $tap_columns {
-    lassign $item net y center
-    set x [take_column $center]
+    lassign $item net y tap_x1 tap_x2
+    set x [take_column [expr {($tap_x1 + $tap_x2) / 2.0}] [expr {$tap_x1 + 0.3}] [expr {$tap_x2 - 0.3}]]
     set strap_y [lindex [lsearch -inline -index 0 $straps $net] 1]
     square metal2 $x $y 0.2
     square metal3 $x $y 0.2
@@ -728,6 +747,28 @@ foreach item $tap_columns {
     square via3 $x $y 0.1
     square via3 $x $strap_y 0.1
     rect metal4 [expr {$x - $column_width / 2.0}] [expr {min($y, $strap_y) - 0.15}] [expr {$x + $column_width / 2.0}] [expr {max($y, $strap_y) + 0.15}]
+}
+
+# matched nets get tracks of equal span in every channel they share
+set matched {{pre_p pre_m} {twin_p twin_m} {set reset} {nodep nodem} {d db} {sr_mid1 sr_mid2}}
+foreach pair $matched {
+    lassign $pair first second
+    foreach key [dict keys $track_spans] {
+        lassign $key net y
+        if {$net ne $first} {
+            continue
+        }
+        set channel [dict get $track_channels $key]
+        foreach other [dict keys $track_spans] {
+            if {[lindex $other 0] eq $second && [dict get $track_channels $other] eq $channel} {
+                lassign [dict get $track_spans $key] a1 a2
+                lassign [dict get $track_spans $other] b1 b2
+                set span [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+                dict set track_spans $key $span
+                dict set track_spans $other $span
+            }
+        }
+    }
 }
 
 # tracks, drawn last to cover their columns
