@@ -73,6 +73,8 @@ foreach selcase 0 1
 
     let half = v(vdd)[0] / 2
     meas tran tstrobe when v(stb)=half rise=2
+    * a failed measure leaves this value, so a missing decision reads 25 ns
+    let tdecide = 0
     if $sign = 1
       meas tran tdecide when v(d)=half rise=1 td=30n
     else

@@ -109,11 +109,12 @@ proc device {model w l args} {
     return $device_cache($key)
 }
 
-# Rows are lists of units {name model w l net_by_terminal}; the plan is built first,
-# because the height of every channel follows from its nets.
+# A unit is {name device pins}, each pin a terminal, its net and the channel it
+# runs to (up or down). Every row is planned before anything is drawn, because the
+# height of each channel follows from the nets in it.
 
-# A narrow lv device gets its gate via beside the poly contact, because the kit's
-# gate via sits too close to its drain and source vias.
+# Give a narrow lv device its gate via beside the poly contact, because the kit's
+# gate via sits too close to its drain and source vias (M2.b).
 proc mos_unit {name model w l gate drain source direction} {
     if {$direction eq "up"} {
         set options {topc 1 botc 0}
