@@ -24,7 +24,7 @@ set sa_input_units 2
 set sa_cross_pw 1.0
 set sa_cross_pl 0.13
 set sa_cross_nw 1.0
-set sa_cross_nl 0.13
+set sa_cross_nl 0.26
 set sa_cross_units 2
 set sa_tail_w 4.0
 set sa_tail_l 0.13
