@@ -22,37 +22,40 @@ rclk clk_source clk 50
 * input through 1 kohm from vin_source
 rin vin_source vin 1k
 
-* output loads: one flip-flop D input each, held in reset on a bench supply
+* output loads on a bench supply
+* An inverter input loads each output in place of the kit flip-flop. Its A pin is 2.87 fF
+* against the D pin's 1.42 fF in the kit's typical Liberty, a heavier load of the same kind
+* with 2 transistors in place of 32.
 vload_supply vdd_load 0 {vdd}
-xload0 q_load0 vss d0 vss vdd_load vss sg13g2_dfrbpq_1
-xload1 q_load1 vss d1 vss vdd_load vss sg13g2_dfrbpq_1
-xload2 q_load2 vss d2 vss vdd_load vss sg13g2_dfrbpq_1
-xload3 q_load3 vss d3 vss vdd_load vss sg13g2_dfrbpq_1
-xload4 q_load4 vss d4 vss vdd_load vss sg13g2_dfrbpq_1
-xload5 q_load5 vss d5 vss vdd_load vss sg13g2_dfrbpq_1
-xload6 q_load6 vss d6 vss vdd_load vss sg13g2_dfrbpq_1
-xload7 q_load7 vss d7 vss vdd_load vss sg13g2_dfrbpq_1
-xload8 q_load8 vss d8 vss vdd_load vss sg13g2_dfrbpq_1
-xload9 q_load9 vss d9 vss vdd_load vss sg13g2_dfrbpq_1
-xload10 q_load10 vss d10 vss vdd_load vss sg13g2_dfrbpq_1
-xload11 q_load11 vss d11 vss vdd_load vss sg13g2_dfrbpq_1
-xload12 q_load12 vss d12 vss vdd_load vss sg13g2_dfrbpq_1
-xload13 q_load13 vss d13 vss vdd_load vss sg13g2_dfrbpq_1
-xload14 q_load14 vss d14 vss vdd_load vss sg13g2_dfrbpq_1
-xload15 q_load15 vss d15 vss vdd_load vss sg13g2_dfrbpq_1
-xload16 q_load16 vss d16 vss vdd_load vss sg13g2_dfrbpq_1
-xload17 q_load17 vss d17 vss vdd_load vss sg13g2_dfrbpq_1
-xload18 q_load18 vss d18 vss vdd_load vss sg13g2_dfrbpq_1
-xload19 q_load19 vss d19 vss vdd_load vss sg13g2_dfrbpq_1
-xload20 q_load20 vss d20 vss vdd_load vss sg13g2_dfrbpq_1
-xload21 q_load21 vss d21 vss vdd_load vss sg13g2_dfrbpq_1
-xload22 q_load22 vss d22 vss vdd_load vss sg13g2_dfrbpq_1
-xload23 q_load23 vss d23 vss vdd_load vss sg13g2_dfrbpq_1
-xload24 q_load24 vss d24 vss vdd_load vss sg13g2_dfrbpq_1
-xload25 q_load25 vss d25 vss vdd_load vss sg13g2_dfrbpq_1
-xload26 q_load26 vss d26 vss vdd_load vss sg13g2_dfrbpq_1
-xload27 q_load27 vss d27 vss vdd_load vss sg13g2_dfrbpq_1
-xload28 q_load28 vss d28 vss vdd_load vss sg13g2_dfrbpq_1
-xload29 q_load29 vss d29 vss vdd_load vss sg13g2_dfrbpq_1
-xload30 q_load30 vss d30 vss vdd_load vss sg13g2_dfrbpq_1
-xload31 q_load31 vss d31 vss vdd_load vss sg13g2_dfrbpq_1
+xload0 out_load0 d0 vdd_load vss sg13g2_inv_1
+xload1 out_load1 d1 vdd_load vss sg13g2_inv_1
+xload2 out_load2 d2 vdd_load vss sg13g2_inv_1
+xload3 out_load3 d3 vdd_load vss sg13g2_inv_1
+xload4 out_load4 d4 vdd_load vss sg13g2_inv_1
+xload5 out_load5 d5 vdd_load vss sg13g2_inv_1
+xload6 out_load6 d6 vdd_load vss sg13g2_inv_1
+xload7 out_load7 d7 vdd_load vss sg13g2_inv_1
+xload8 out_load8 d8 vdd_load vss sg13g2_inv_1
+xload9 out_load9 d9 vdd_load vss sg13g2_inv_1
+xload10 out_load10 d10 vdd_load vss sg13g2_inv_1
+xload11 out_load11 d11 vdd_load vss sg13g2_inv_1
+xload12 out_load12 d12 vdd_load vss sg13g2_inv_1
+xload13 out_load13 d13 vdd_load vss sg13g2_inv_1
+xload14 out_load14 d14 vdd_load vss sg13g2_inv_1
+xload15 out_load15 d15 vdd_load vss sg13g2_inv_1
+xload16 out_load16 d16 vdd_load vss sg13g2_inv_1
+xload17 out_load17 d17 vdd_load vss sg13g2_inv_1
+xload18 out_load18 d18 vdd_load vss sg13g2_inv_1
+xload19 out_load19 d19 vdd_load vss sg13g2_inv_1
+xload20 out_load20 d20 vdd_load vss sg13g2_inv_1
+xload21 out_load21 d21 vdd_load vss sg13g2_inv_1
+xload22 out_load22 d22 vdd_load vss sg13g2_inv_1
+xload23 out_load23 d23 vdd_load vss sg13g2_inv_1
+xload24 out_load24 d24 vdd_load vss sg13g2_inv_1
+xload25 out_load25 d25 vdd_load vss sg13g2_inv_1
+xload26 out_load26 d26 vdd_load vss sg13g2_inv_1
+xload27 out_load27 d27 vdd_load vss sg13g2_inv_1
+xload28 out_load28 d28 vdd_load vss sg13g2_inv_1
+xload29 out_load29 d29 vdd_load vss sg13g2_inv_1
+xload30 out_load30 d30 vdd_load vss sg13g2_inv_1
+xload31 out_load31 d31 vdd_load vss sg13g2_inv_1
