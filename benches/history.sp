@@ -40,6 +40,8 @@ xselb selb sel vdd vss sg13g2_inv_4
 vload_supply vdd_load 0 {vdd}
 xload out_load d20 vdd_load vss sg13g2_inv_1
 
+.option klu
+
 .control
 set num_threads=1
 save v(d20) v(t20) v(vdd)

@@ -32,6 +32,8 @@ vin_supply vin_source 0 pwl(
 * four conversions after the warm-up
 .tran 20p 262n 0 200p
 
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(xdut.vhold) v(xdut.sel) v(xdut.stb_msb) v(xdut.stb_lsb) v(vdd)

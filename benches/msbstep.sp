@@ -21,6 +21,8 @@ vin_supply vin_source 0 {0.6+3m}
 * one conversion after the warm-up
 .tran 20p 105n 0 200p
 
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(xdut.vhold) v(xdut.t32) v(xdut.stb_msb) v(xdut.xslice0.pre_p) v(xdut.xslice0.pre_m) v(vdd)

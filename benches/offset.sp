@@ -67,6 +67,7 @@ rstbb stbbsrc stbb 50
 
 .ic v(d)=0 v(xslice.db)={vdd}
 .option reltol=1e-4 method=gear
+.option klu
 
 .control
 set num_threads=1

@@ -43,6 +43,7 @@ rstb stbsrc stb 50
 rstbb stbbsrc stbb 50
 
 .option reltol=1e-4 method=gear
+.option klu
 
 .control
 set num_threads=1

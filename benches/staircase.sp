@@ -43,6 +43,8 @@ vin_supply vin_source 0 pwl(
 * stop after the last LSB read, 45 ns past the last hold edge
 .tran 20p 480n 0 {step_max}
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

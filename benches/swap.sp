@@ -24,6 +24,8 @@ vin_supply vin_source 0 {vhold_in}
 
 .tran 20p 110n 0 200p
 
+.option klu
+
 .control
 set num_threads=1
 save v(msb_force) v(xdut.t1) v(xdut.t33) v(xdut.xslice1.ref_main) v(xdut.xslice1.ref_twin) v(vdd)
