@@ -48,9 +48,6 @@ rtap t63 tap 0.001
 rfar t31 far 0.001
 .endif
 
-* vref as a node, for the search
-vvref vrefnode 0 {vref}
-
 * next stage on d
 xload dload d vdd 0 sg13g2_inv_1
 
@@ -60,40 +57,49 @@ rin in vhold 1k
 xchold vhold 0 cap_cmim w=30u l=30u m=1
 
 * strobe with 200 ps edges through 50 ohm
-vstb stbsrc 0 pulse(0 {vdd} 1n 200p 200p 20n 40n)
-vstbb stbbsrc 0 pulse({vdd} 0 1n 200p 200p 20n 40n)
+vstb stbsrc 0 pulse(0 {vdd} 0.3n 200p 200p 20n 40n)
+vstbb stbbsrc 0 pulse({vdd} 0 0.3n 200p 200p 20n 40n)
 rstb stbsrc stb 50
 rstbb stbbsrc stbb 50
 
 .ic v(d)=0 v(xslice.db)={vdd}
 .option reltol=1e-4 method=gear
 .option klu
+.csparam vref_search = {vref}
 
 .control
 set num_threads=1
-save d tap vdd vrefnode
+save d tap vdd
 
 * search window of 25 mV either side of vref
-op
-let edge = v(vrefnode) - 0.025
+let edge = vref_search - 0.025
 set lo = "$&edge"
-let edge = v(vrefnode) + 0.025
+set window_lo = "$&edge"
+let edge = vref_search + 0.025
 set hi = "$&edge"
+set window_hi = "$&edge"
+set highs = 0
+set steps = 0
 
 * bisect the trip point, each step a fresh strobe
+* The input is set with alter, so the circuit is not parsed again at each step. The operating point
+* holds the input, so the strobe comes at 0.3 ns, and 3.7 ns covers the slowest decision.
 foreach step 1 2 3 4 5 6 7 8 9 10
   let mid = ($lo + $hi) / 2
   set vmid = "$&mid"
-  alterparam vtest = $vmid
-  reset
-  tran 20p 7n 0 20p
+  alter vin = $vmid
+  tran 20p 4n 0 100p
   let dfinal = d[length(d) - 1]
   let half = v(vdd)[0] / 2
   if dfinal > half
     set hi = "$vmid"
+    let count = $highs + 1
+    set highs = "$&count"
   else
     set lo = "$vmid"
   end
+  let count = $steps + 1
+  set steps = "$&count"
   echo "step $step: vin $vmid V, d $&dfinal V"
 end
 
@@ -101,6 +107,20 @@ let trip = ($lo + $hi) / 2
 let vtap = tap[0]
 let offset = (trip - vtap) * 1000
 echo "tap $&vtap V, trip $&trip V"
+
+* dead comparator guard
+* A search that ends on an edge of its window, or a d that never changes, gives no trip point.
+* Print 1000 mV in its place so that the sigma row fails.
+let at_edge = (abs($lo - $window_lo) lt 1e-9) + (abs($hi - $window_hi) lt 1e-9)
+let one_value = ($highs eq 0) + ($highs eq $steps)
+if at_edge > 0
+  echo "no trip point: the search ended on an edge of its window, $window_lo to $window_hi V"
+  let offset = 1000
+end
+if one_value > 0
+  echo "no trip point: d read the same value at all $steps steps"
+  let offset = 1000
+end
 echo "offset_mv = $&offset"
 .endc
 .end
