@@ -1,7 +1,6 @@
 slice trip point through the clock generator from both latch states
 
 .param vpreset = 0.45
-.param vtest = 0.45
 
 * supplies, references through 5 ohm
 vdd_supply vdd 0 {vdd}
@@ -12,11 +11,15 @@ rrefp vrefp_source vrefp 5
 vrefn_supply vrefn_source 0 0.2
 rrefn vrefn_source vrefn 5
 
-* preset conversion, a long track, then the conversion under test
-vclk clk_source 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 35n 0 35.2n {vdd} 135n {vdd} 135.2n 0 160n 0 160.2n {vdd})
+* preset conversion from a held input, a track, then the conversion under test
+* The bench starts in the hold phase with vhold set to the preset input, so the input source carries
+* the test level from the start. The 30 ns track is over nine time constants of the 1 kOhm source and
+* the sampler at ss_cold, which leaves about 2 uV of the 20 mV preset step on vhold.
+vclk clk_source 0 pwl(0 0 3n 0 3.2n {vdd} 33n {vdd} 33.2n 0 58n 0 58.2n {vdd})
 rclk clk_source clk 50
-vin_supply vin_source 0 pwl(0 {vpreset} 60n {vpreset} 61n {vtest})
+vin_supply vin_source 0 0.45
 rin vin_source vin 1k
+.ic v(vhold)={vpreset}
 
 * hold, strobes and reset from the clock generator
 xclockgen clk trk trkb stb_msb stb_msbb stb_lsb stb_lsbb vdd vss clockgen
@@ -48,42 +51,90 @@ save v(d20) v(t20) v(vdd)
 op
 let tap = v(t20)
 set tapv = "$&tap"
+set dead = 0
 
-* bisect the trip point after a preset decision below and above tap 20
+* bisect the trip point after a preset decision 20 mV below, then 20 mV above tap 20
+* The second search spans 1 mV either side of the first trip point, so a shift that reaches
+* the 1 mV limit ends it on an edge and fails.
 foreach preset -1 1
-  let edge = $tapv - 0.004
-  set lo = "$&edge"
-  let edge = $tapv + 0.004
-  set hi = "$&edge"
+  if $preset < 0
+    let edge = $tapv - 0.002
+    set lo = "$&edge"
+    let edge = $tapv + 0.002
+    set hi = "$&edge"
+    set steps = ( 1 2 3 4 5 6 )
+  else
+    let edge = $first - 0.001
+    set lo = "$&edge"
+    let edge = $first + 0.001
+    set hi = "$&edge"
+    set steps = ( 1 2 3 4 5 )
+  end
+  set window_lo = "$lo"
+  set window_hi = "$hi"
+  set highs = 0
+  set count = 0
   let start = $tapv + $preset * 0.02
   alterparam vpreset = $&start
-  foreach step 1 2 3 4 5 6 7 8
+  reset
+  set preset_lost = 0
+  foreach step $steps
     let mid = ($lo + $hi) / 2
     set vmid = "$&mid"
-    alterparam vtest = $vmid
-    reset
-    tran 20p 190n 0 1n
+    alter vin_supply = $vmid
+    tran 20p 73n 0 1n
+    meas tran preset_read find v(d20) at=33n
     let dfinal = v(d20)[length(v(d20)) - 1]
     let half = v(vdd)[0] / 2
+    let preset_wrong = (preset_read gt half) ne ($preset gt 0)
+    if preset_wrong > 0
+      set preset_lost = 1
+    end
     if dfinal > half
       set hi = "$vmid"
+      let number = $highs + 1
+      set highs = "$&number"
     else
       set lo = "$vmid"
     end
+    let number = $count + 1
+    set count = "$&number"
     echo "preset $preset, step $step: vin $vmid V reads $&dfinal V"
     destroy all
   end
-  let trip = (($lo + $hi) / 2 - $tapv) * 1000
+  let trip = ($lo + $hi) / 2
+  let shift = (trip - $tapv) * 1000
   if $preset < 0
-    set below = "$&trip"
-    echo "trip_from_below_mv = $&trip"
+    set first = "$&trip"
+    set below = "$&shift"
+    echo "trip_from_below_mv = $&shift"
   else
-    set above = "$&trip"
-    echo "trip_from_above_mv = $&trip"
+    set above = "$&shift"
+    echo "trip_from_above_mv = $&shift"
+  end
+
+  * dead comparator guard
+  let at_edge = (abs($lo - $window_lo) lt 1e-9) + (abs($hi - $window_hi) lt 1e-9)
+  let one_value = ($highs eq 0) + ($highs eq $count)
+  if at_edge > 0
+    echo "no trip point after preset $preset: the search ended on an edge of its window, $window_lo to $window_hi V"
+    set dead = 1
+  end
+  if one_value > 0
+    echo "no trip point after preset $preset: d20 read the same value at all $count steps"
+    set dead = 1
+  end
+  if $preset_lost > 0
+    echo "no trip point after preset $preset: the preset conversion left d20 on the wrong side"
+    set dead = 1
   end
 end
 
+* A search without a trip point prints 1000 mV, so that the row fails.
 let history = abs($above - $below)
+if $dead > 0
+  let history = 1000
+end
 echo "history_mv = $&history"
 .endc
 
