@@ -5,6 +5,8 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym xschem/mos/*.sym)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+JOBS ?= 3
+STAIRCASE_RUNS := build/signoff/staircase
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -36,8 +38,12 @@ build/netlists/%.spice: xschem/%.sch $(SCHEMATICS)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# Print the centre table even when a segment fails, then return the failure
 staircase: netlists $(PYTHON)
-	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0
+	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0 -j $(JOBS) --out $(STAIRCASE_RUNS); \
+	status=$$?; \
+	$(PYTHON) -m emeref.centres $(STAIRCASE_RUNS)/spec/staircase tt || exit 1; \
+	exit $$status
 
 signoff: netlists $(PYTHON)
 	@for config in signoff/emeref*.toml; do \

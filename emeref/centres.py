@@ -1,0 +1,66 @@
+# Staircase centre table
+
+import os
+import sys
+
+from emeref.decoder import DecodeError, code_centre, decode, read_table
+
+SEGMENTS = 8
+CENTRES = 8
+
+
+def record_path(folder, corner, segment):
+    for name in (f"{corner}_segment_{segment}.0", f"{corner}_segment_{segment}"):
+        path = os.path.join(folder, name, "staircase.txt")
+        if os.path.isfile(path):
+            return path
+    raise DecodeError(f"{folder}: no staircase record of segment {segment} at {corner}")
+
+
+def read_centres(folder, corner="tt"):
+    centres = []
+    for segment in range(SEGMENTS):
+        path = record_path(folder, corner, segment)
+        try:
+            conversions, _ = decode(read_table(path))
+        except DecodeError as error:
+            raise DecodeError(f"{path}: {error}") from None
+        expected = [CENTRES * segment + index for index in range(CENTRES)]
+        found = [conversion["expected"] for conversion in conversions]
+        if found != expected:
+            raise DecodeError(f"{path}: centres {found} in place of {expected}")
+        centres.extend(conversions)
+    return centres
+
+
+def table(centres):
+    lines = ["centre  input (V)  code  held error (mV)"]
+    for conversion in centres:
+        # Add zero after rounding to print a negative zero as +0.000
+        error = round(conversion["hold_error_mv"], 3) + 0.0
+        lines.append(f"{conversion['expected']:6d}  {code_centre(conversion['expected']):9.6f}  {conversion['code']:4d}  {error:+15.3f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or len(argv) > 2:
+        print("usage: python -m emeref.centres FOLDER [CORNER]", file=sys.stderr)
+        return 2
+    folder = argv[0]
+    corner = argv[1] if len(argv) > 1 else "tt"
+    print(f"reading {SEGMENTS} staircase records at {corner} under {folder}")
+    try:
+        centres = read_centres(folder, corner)
+    except DecodeError as error:
+        print(f"centres: {error}", file=sys.stderr)
+        return 1
+
+    print(table(centres))
+    wrong = sum(1 for conversion in centres if conversion["code"] != conversion["expected"])
+    print(f"{wrong} of {len(centres)} centres read wrong")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
