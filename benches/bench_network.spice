@@ -22,10 +22,9 @@ rclk clk_source clk 50
 * input through 1 kohm from vin_source
 rin vin_source vin 1k
 
-* output loads on a bench supply
-* An inverter input loads each output in place of the kit flip-flop. Its A pin is 2.87 fF
-* against the D pin's 1.42 fF in the kit's typical Liberty, a heavier load of the same kind
-* with 2 transistors in place of 32.
+* output loads, one kit inverter input each, on a bench supply
+* The inverter stands in for the kit flip-flop. Its A pin (2.87 fF) is a heavier gate load than
+* the D pin (1.42 fF) in the kit's typical Liberty, with 2 transistors in place of 32.
 vload_supply vdd_load 0 {vdd}
 xload0 out_load0 d0 vdd_load vss sg13g2_inv_1
 xload1 out_load1 d1 vdd_load vss sg13g2_inv_1

@@ -38,8 +38,8 @@ xsel sel vdd vdd vss sg13g2_inv_4
 xselb selb sel vdd vss sg13g2_inv_4
 
 * next stage on d20
-* An inverter input stands in for the kit flip-flop. Its A pin (2.87 fF) is a heavier load
-* of the same kind than the D pin (1.42 fF) in the kit's typical Liberty, with 2 transistors in place of 32.
+* The inverter stands in for the kit flip-flop. Its A pin (2.87 fF) is a heavier gate load than
+* the D pin (1.42 fF) in the kit's typical Liberty, with 2 transistors in place of 32.
 vload_supply vdd_load 0 {vdd}
 xload out_load d20 vdd_load vss sg13g2_inv_1
 
