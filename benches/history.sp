@@ -43,6 +43,9 @@ xselb selb sel vdd vss sg13g2_inv_4
 vload_supply vdd_load 0 {vdd}
 xload out_load d20 vdd_load vss sg13g2_inv_1
 
+* A trip point within a few tens of microvolts needs reltol=1e-4. At the default reltol a 1 ns
+* maximum step put the trip points up to 0.3 mV, and the shift 0.19 mV, away from a 20 ps step.
+.option reltol=1e-4
 .option klu
 
 .control
