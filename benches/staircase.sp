@@ -4,7 +4,7 @@ emeref staircase through eight code centres
 .include bench_network.spice
 
 .param segment=0
-.param step_max=2n
+.param step_max=1n
 .param lsb=12.5m
 .param first_code={8*segment}
 .param warm_code={max(8*segment-1,0)}
