@@ -6,6 +6,8 @@ SUBCIRCUITS := build/netlists/ladder_subckt.spice build/netlists/bias_subckt.spi
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym xschem/mos/*.sym)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+JOBS ?= 3
+STAIRCASE_RUNS := build/signoff/staircase
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -55,8 +57,12 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# Print the centre table even when a segment fails, then return the failure
 staircase: netlists $(PYTHON)
-	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0
+	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0 -j $(JOBS) --out $(STAIRCASE_RUNS); \
+	status=$$?; \
+	$(PYTHON) -m emeref.centres $(STAIRCASE_RUNS)/spec/staircase tt || exit 1; \
+	exit $$status
 
 signoff: netlists $(PYTHON)
 	@for config in signoff/emeref*.toml; do \
