@@ -18,7 +18,7 @@ set select_pw 4.0
 set select_pl 0.3
 
 # StrongARM devices
-set sa_input_w 1.5
+set sa_input_w 3.0
 set sa_input_l 0.5
 set sa_input_units 2
 set sa_cross_pw 1.0

@@ -42,27 +42,27 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l57 sig_type=std_logic lab=stbb}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {reset} 260 250 0 0 0.2 0.2 {}
-C {mos/lv_pmos.sym} 200 500 0 0 {name=MIA1 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 200 500 0 0 {name=MIA1 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l_MIA1_20_-30 sig_type=std_logic lab=nodep}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l_MIA1_-20_0 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l_MIA1_20_30 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l_MIA1_20_0 sig_type=std_logic lab=vdd}
-C {mos/lv_pmos.sym} 480 500 0 0 {name=MIB1 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 480 500 0 0 {name=MIB1 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 470 0 0 {name=l_MIB1_20_-30 sig_type=std_logic lab=nodem}
 C {devices/lab_pin.sym} 460 500 0 0 {name=l_MIB1_-20_0 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 500 530 0 0 {name=l_MIB1_20_30 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 500 500 0 0 {name=l_MIB1_20_0 sig_type=std_logic lab=vdd}
-C {mos/lv_pmos.sym} 760 500 0 0 {name=MIA2 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 760 500 0 0 {name=MIA2 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 470 0 0 {name=l_MIA2_20_-30 sig_type=std_logic lab=nodep}
 C {devices/lab_pin.sym} 740 500 0 0 {name=l_MIA2_-20_0 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 780 530 0 0 {name=l_MIA2_20_30 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l_MIA2_20_0 sig_type=std_logic lab=vdd}
-C {mos/lv_pmos.sym} 1040 500 0 0 {name=MIB2 w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 1040 500 0 0 {name=MIB2 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 470 0 0 {name=l_MIB2_20_-30 sig_type=std_logic lab=nodem}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l_MIB2_-20_0 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1060 530 0 0 {name=l_MIB2_20_30 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1060 500 0 0 {name=l_MIB2_20_0 sig_type=std_logic lab=vdd}
-T {input pair, 2 units of 1.5/0.5 um a side, common centroid. L 0.5 um for a lower threshold at the 0.38 to 0.51 V preamp output} 200 560 0 0 0.2 0.2 {}
+T {input pair, 2 units of 3/0.5 um a side, common centroid. L 0.5 um for a lower threshold at the 0.38 to 0.51 V preamp output. 6 um a side decides 6.25 mV in 3.4 ns at ss_cold with vddh 3.6 V on the drawn slice, where 3 um took 4.1 ns} 200 560 0 0 0.2 0.2 {}
 C {mos/lv_pmos.sym} 200 800 0 0 {name=MPA1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l_MPA1_20_-30 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l_MPA1_-20_0 sig_type=std_logic lab=outm}
