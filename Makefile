@@ -58,15 +58,16 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # Print the centre table even when a segment fails, then return the failure
-staircase: netlists $(PYTHON)
+staircase: netlists layout $(PYTHON)
 	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0 -j $(JOBS) --out $(STAIRCASE_RUNS); \
 	status=$$?; \
 	$(PYTHON) -m emeref.centres $(STAIRCASE_RUNS)/spec/staircase tt || exit 1; \
 	exit $$status
 
-signoff: netlists $(PYTHON)
-	@for config in signoff/emeref*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+CONFIGS := signoff/slice.toml signoff/emeref.toml
+
+signoff: netlists layout $(PYTHON)
+	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
