@@ -4,106 +4,182 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=vin}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=vref}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=vbias}
-C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=outp}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=outm}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vddh}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
-C {mos/hv_pmos.sym} 200 -400 0 0 {name=M1 w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l0 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l1 sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l2 sig_type=std_logic lab=vddh}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l3 sig_type=std_logic lab=vddh}
-T {16/2 against the 40/2 bias diode, 23.5 uA, 64 tails in 5 mW} 260 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 -400 0 0 {name=R1 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1460 -430 0 0 {name=l12 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1460 -370 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {37.7 kOhm, V_RL 0.44 V at 11.7 uA, tau 1.4 ns, 1 um wide for 0.2 mV load mismatch} 1520 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1880 -400 0 0 {name=R2 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1880 -430 0 0 {name=l14 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1880 -370 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {matches R1} 1940 -350 0 0 0.2 0.2 {}
-C {mos/hv_pmos.sym} 200 200 0 0 {name=MA1 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 0 {name=lAd0 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 180 200 0 0 {name=lAg0 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 220 230 0 0 {name=lAs0 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 220 200 0 0 {name=lAb0 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 480 200 0 0 {name=MA2 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 170 0 0 {name=lAd1 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 460 200 0 0 {name=lAg1 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 500 230 0 0 {name=lAs1 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 500 200 0 0 {name=lAb1 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 760 200 0 0 {name=MA3 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 780 170 0 0 {name=lAd2 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 740 200 0 0 {name=lAg2 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 780 230 0 0 {name=lAs2 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 780 200 0 0 {name=lAb2 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1040 200 0 0 {name=MA4 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 170 0 0 {name=lAd3 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=lAg3 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1060 230 0 0 {name=lAs3 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1060 200 0 0 {name=lAb3 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1320 200 0 0 {name=MA5 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1340 170 0 0 {name=lAd4 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1300 200 0 0 {name=lAg4 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1340 230 0 0 {name=lAs4 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1340 200 0 0 {name=lAb4 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1600 200 0 0 {name=MA6 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 170 0 0 {name=lAd5 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=lAg5 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1620 230 0 0 {name=lAs5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1620 200 0 0 {name=lAb5 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1880 200 0 0 {name=MA7 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1900 170 0 0 {name=lAd6 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1860 200 0 0 {name=lAg6 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1900 230 0 0 {name=lAs6 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1900 200 0 0 {name=lAb6 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 2160 200 0 0 {name=MA8 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2180 170 0 0 {name=lAd7 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 2140 200 0 0 {name=lAg7 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 2180 230 0 0 {name=lAs7 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=lAb7 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 200 500 0 0 {name=MB1 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 470 0 0 {name=lBd0 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 180 500 0 0 {name=lBg0 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 220 530 0 0 {name=lBs0 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 220 500 0 0 {name=lBb0 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 480 500 0 0 {name=MB2 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 470 0 0 {name=lBd1 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 460 500 0 0 {name=lBg1 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 500 530 0 0 {name=lBs1 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 500 500 0 0 {name=lBb1 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 760 500 0 0 {name=MB3 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 780 470 0 0 {name=lBd2 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 740 500 0 0 {name=lBg2 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 780 530 0 0 {name=lBs2 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 780 500 0 0 {name=lBb2 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1040 500 0 0 {name=MB4 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 470 0 0 {name=lBd3 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1020 500 0 0 {name=lBg3 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1060 530 0 0 {name=lBs3 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1060 500 0 0 {name=lBb3 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1320 500 0 0 {name=MB5 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1340 470 0 0 {name=lBd4 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1300 500 0 0 {name=lBg4 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1340 530 0 0 {name=lBs4 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1340 500 0 0 {name=lBb4 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1600 500 0 0 {name=MB6 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 470 0 0 {name=lBd5 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1580 500 0 0 {name=lBg5 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1620 530 0 0 {name=lBs5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1620 500 0 0 {name=lBb5 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 1880 500 0 0 {name=MB7 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1900 470 0 0 {name=lBd6 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1860 500 0 0 {name=lBg6 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1900 530 0 0 {name=lBs6 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1900 500 0 0 {name=lBb6 sig_type=std_logic lab=vddh}
-C {mos/hv_pmos.sym} 2160 500 0 0 {name=MB8 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2180 470 0 0 {name=lBd7 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2140 500 0 0 {name=lBg7 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 2180 530 0 0 {name=lBs7 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2180 500 0 0 {name=lBb7 sig_type=std_logic lab=vddh}
-T {input half A, 8 units of 5.5/0.5 um, 22 um2 in all. Each unit is its own instance, so each gets its own length draw (3 nm, not scaled by area), as the cross-quad places them. Junction areas are those of one gate in a strip of shared diffusion} 200 250 0 0 0.2 0.2 {}
-T {reference half B, matches A unit for unit} 200 550 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -1560 -540 0 1 {name=p6 lab=vddh}
+C {devices/ipin.sym} -1560 -460 0 0 {name=p3 lab=vbias}
+C {devices/ipin.sym} -1560 -200 0 0 {name=p1 lab=vin}
+C {devices/ipin.sym} 1560 -200 0 1 {name=p2 lab=vref}
+C {devices/opin.sym} 1560 -140 0 0 {name=p4 lab=outp}
+C {devices/opin.sym} 1560 -80 0 0 {name=p5 lab=outm}
+C {devices/iopin.sym} -1560 80 0 1 {name=p7 lab=vss}
+C {mos/hv_pmos.sym} -20 -460 2 1 {name=M1 w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u model=sg13_hv_pmos spiceprefix=X}
+C {mos/hv_pmos.sym} -1420 -280 2 1 {name=MA1 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1340 -280 0 1 {name=lMA1 lab=vddh}
+C {mos/hv_pmos.sym} -1240 -280 2 1 {name=MA2 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1160 -280 0 1 {name=lMA2 lab=vddh}
+C {mos/hv_pmos.sym} -1060 -280 2 1 {name=MA3 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -980 -280 0 1 {name=lMA3 lab=vddh}
+C {mos/hv_pmos.sym} -880 -280 2 1 {name=MA4 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -800 -280 0 1 {name=lMA4 lab=vddh}
+C {mos/hv_pmos.sym} -700 -280 2 1 {name=MA5 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -620 -280 0 1 {name=lMA5 lab=vddh}
+C {mos/hv_pmos.sym} -520 -280 2 1 {name=MA6 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -440 -280 0 1 {name=lMA6 lab=vddh}
+C {mos/hv_pmos.sym} -340 -280 2 1 {name=MA7 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -260 -280 0 1 {name=lMA7 lab=vddh}
+C {mos/hv_pmos.sym} -160 -280 2 1 {name=MA8 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 -280 0 1 {name=lMA8 lab=vddh}
+C {mos/hv_pmos.sym} 1420 -280 2 0 {name=MB1 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1340 -280 0 0 {name=lMB1 lab=vddh}
+C {mos/hv_pmos.sym} 1240 -280 2 0 {name=MB2 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -280 0 0 {name=lMB2 lab=vddh}
+C {mos/hv_pmos.sym} 1060 -280 2 0 {name=MB3 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -280 0 0 {name=lMB3 lab=vddh}
+C {mos/hv_pmos.sym} 880 -280 2 0 {name=MB4 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -280 0 0 {name=lMB4 lab=vddh}
+C {mos/hv_pmos.sym} 700 -280 2 0 {name=MB5 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=lMB5 lab=vddh}
+C {mos/hv_pmos.sym} 520 -280 2 0 {name=MB6 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -280 0 0 {name=lMB6 lab=vddh}
+C {mos/hv_pmos.sym} 340 -280 2 0 {name=MB7 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 -280 0 0 {name=lMB7 lab=vddh}
+C {mos/hv_pmos.sym} 160 -280 2 0 {name=MB8 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 -280 0 0 {name=lMB8 lab=vddh}
+C {devices/lab_wire.sym} -60 -360 0 0 {name=l1 lab=tail}
+C {devices/lab_wire.sym} -220 -140 0 0 {name=l2 lab=outm}
+C {sg13g2_pr/rppd.sym} -770 -30 0 0 {name=R1 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 770 -30 0 0 {name=R2 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 -540 0 -490 {lab=vddh}
+N 0 -460 100 -460 {lab=vddh}
+N 100 -540 100 -460 {lab=vddh}
+N -1560 -540 0 -540 {lab=vddh}
+N 0 -540 100 -540 {lab=vddh}
+N -1560 -460 -40 -460 {lab=vbias}
+N 0 -430 0 -360 {lab=tail}
+N -1400 -360 -1400 -310 {lab=tail}
+N -1400 -250 -1400 -140 {lab=outm}
+N -1440 -280 -1440 -200 {lab=vin}
+N -1400 -280 -1340 -280 {lab=vddh}
+N -1220 -360 -1220 -310 {lab=tail}
+N -1220 -250 -1220 -140 {lab=outm}
+N -1260 -280 -1260 -200 {lab=vin}
+N -1220 -280 -1160 -280 {lab=vddh}
+N -1040 -360 -1040 -310 {lab=tail}
+N -1040 -250 -1040 -140 {lab=outm}
+N -1080 -280 -1080 -200 {lab=vin}
+N -1040 -280 -980 -280 {lab=vddh}
+N -860 -360 -860 -310 {lab=tail}
+N -860 -250 -860 -140 {lab=outm}
+N -900 -280 -900 -200 {lab=vin}
+N -860 -280 -800 -280 {lab=vddh}
+N -680 -360 -680 -310 {lab=tail}
+N -680 -250 -680 -140 {lab=outm}
+N -720 -280 -720 -200 {lab=vin}
+N -680 -280 -620 -280 {lab=vddh}
+N -500 -360 -500 -310 {lab=tail}
+N -500 -250 -500 -140 {lab=outm}
+N -540 -280 -540 -200 {lab=vin}
+N -500 -280 -440 -280 {lab=vddh}
+N -320 -360 -320 -310 {lab=tail}
+N -320 -250 -320 -140 {lab=outm}
+N -360 -280 -360 -200 {lab=vin}
+N -320 -280 -260 -280 {lab=vddh}
+N -140 -360 -140 -310 {lab=tail}
+N -140 -250 -140 -140 {lab=outm}
+N -180 -280 -180 -200 {lab=vin}
+N -140 -280 -80 -280 {lab=vddh}
+N -1400 -360 -1220 -360 {lab=tail}
+N -1220 -360 -1040 -360 {lab=tail}
+N -1040 -360 -860 -360 {lab=tail}
+N -860 -360 -680 -360 {lab=tail}
+N -680 -360 -500 -360 {lab=tail}
+N -500 -360 -320 -360 {lab=tail}
+N -320 -360 -140 -360 {lab=tail}
+N -140 -360 0 -360 {lab=tail}
+N -1400 -140 -1220 -140 {lab=outm}
+N -1220 -140 -1040 -140 {lab=outm}
+N -1040 -140 -860 -140 {lab=outm}
+N -860 -140 -770 -140 {lab=outm}
+N -770 -140 -680 -140 {lab=outm}
+N -680 -140 -500 -140 {lab=outm}
+N -500 -140 -320 -140 {lab=outm}
+N -320 -140 -140 -140 {lab=outm}
+N -1560 -200 -1440 -200 {lab=vin}
+N -1440 -200 -1260 -200 {lab=vin}
+N -1260 -200 -1080 -200 {lab=vin}
+N -1080 -200 -900 -200 {lab=vin}
+N -900 -200 -720 -200 {lab=vin}
+N -720 -200 -540 -200 {lab=vin}
+N -540 -200 -360 -200 {lab=vin}
+N -360 -200 -180 -200 {lab=vin}
+N 1400 -360 1400 -310 {lab=tail}
+N 1400 -250 1400 -140 {lab=outp}
+N 1440 -280 1440 -200 {lab=vref}
+N 1340 -280 1400 -280 {lab=vddh}
+N 1220 -360 1220 -310 {lab=tail}
+N 1220 -250 1220 -140 {lab=outp}
+N 1260 -280 1260 -200 {lab=vref}
+N 1160 -280 1220 -280 {lab=vddh}
+N 1040 -360 1040 -310 {lab=tail}
+N 1040 -250 1040 -140 {lab=outp}
+N 1080 -280 1080 -200 {lab=vref}
+N 980 -280 1040 -280 {lab=vddh}
+N 860 -360 860 -310 {lab=tail}
+N 860 -250 860 -140 {lab=outp}
+N 900 -280 900 -200 {lab=vref}
+N 800 -280 860 -280 {lab=vddh}
+N 680 -360 680 -310 {lab=tail}
+N 680 -250 680 -140 {lab=outp}
+N 720 -280 720 -200 {lab=vref}
+N 620 -280 680 -280 {lab=vddh}
+N 500 -360 500 -310 {lab=tail}
+N 500 -250 500 -140 {lab=outp}
+N 540 -280 540 -200 {lab=vref}
+N 440 -280 500 -280 {lab=vddh}
+N 320 -360 320 -310 {lab=tail}
+N 320 -250 320 -140 {lab=outp}
+N 360 -280 360 -200 {lab=vref}
+N 260 -280 320 -280 {lab=vddh}
+N 140 -360 140 -310 {lab=tail}
+N 140 -250 140 -140 {lab=outp}
+N 180 -280 180 -200 {lab=vref}
+N 80 -280 140 -280 {lab=vddh}
+N 140 -360 320 -360 {lab=tail}
+N 320 -360 500 -360 {lab=tail}
+N 500 -360 680 -360 {lab=tail}
+N 680 -360 860 -360 {lab=tail}
+N 860 -360 1040 -360 {lab=tail}
+N 1040 -360 1220 -360 {lab=tail}
+N 1220 -360 1400 -360 {lab=tail}
+N 0 -360 140 -360 {lab=tail}
+N 140 -140 320 -140 {lab=outp}
+N 320 -140 500 -140 {lab=outp}
+N 500 -140 680 -140 {lab=outp}
+N 680 -140 770 -140 {lab=outp}
+N 770 -140 860 -140 {lab=outp}
+N 860 -140 1040 -140 {lab=outp}
+N 1040 -140 1220 -140 {lab=outp}
+N 1220 -140 1400 -140 {lab=outp}
+N 180 -200 360 -200 {lab=vref}
+N 360 -200 540 -200 {lab=vref}
+N 540 -200 720 -200 {lab=vref}
+N 720 -200 900 -200 {lab=vref}
+N 900 -200 1080 -200 {lab=vref}
+N 1080 -200 1260 -200 {lab=vref}
+N 1260 -200 1440 -200 {lab=vref}
+N 1440 -200 1560 -200 {lab=vref}
+N -770 -140 -770 -60 {lab=outm}
+N -770 0 -770 80 {lab=vss}
+N 770 -140 770 -60 {lab=outp}
+N 770 0 770 80 {lab=vss}
+N -1560 80 -770 80 {lab=vss}
+N -770 80 770 80 {lab=vss}
+N 1400 -140 1560 -140 {lab=outp}
+T {16/2 um against the 40/2 um bias diode
+23.5 uA, 64 tails in 5 mW} 160 -520 0 0 0.2 0.2 {}
+T {8 units of 5.5/0.5 um, 22 um2, each its own instance
+for its own length draw, as the cross-quad places them
+junction areas of one gate in shared diffusion} -1300 -460 0 0 0.2 0.2 {}
+T {matches half A unit for unit} 620 -460 0 0 0.2 0.2 {}
+T {37.7 kohm, 0.44 V at 11.7 uA, tau 1.4 ns
+1 um wide for 0.2 mV load mismatch} -1110 -60 0 0 0.2 0.2 {}
+T {matches R1} 490 -60 0 0 0.2 0.2 {}
