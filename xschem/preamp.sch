@@ -4,50 +4,50 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -1560 -540 0 1 {name=p6 lab=vddh}
-C {devices/ipin.sym} -1560 -460 0 0 {name=p3 lab=vbias}
 C {devices/ipin.sym} -1560 -200 0 0 {name=p1 lab=vin}
 C {devices/ipin.sym} 1560 -200 0 1 {name=p2 lab=vref}
+C {devices/ipin.sym} -1560 -460 0 0 {name=p3 lab=vbias}
 C {devices/opin.sym} 1560 -140 0 0 {name=p4 lab=outp}
 C {devices/opin.sym} 1560 -80 0 0 {name=p5 lab=outm}
+C {devices/iopin.sym} -1560 -540 0 1 {name=p6 lab=vddh}
 C {devices/iopin.sym} -1560 80 0 1 {name=p7 lab=vss}
 C {mos/hv_pmos.sym} -20 -460 2 1 {name=M1 w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -770 -30 0 0 {name=R1 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 770 -30 0 0 {name=R2 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {mos/hv_pmos.sym} -1420 -280 2 1 {name=MA1 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -1340 -280 0 1 {name=lMA1 lab=vddh}
 C {mos/hv_pmos.sym} -1240 -280 2 1 {name=MA2 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -1160 -280 0 1 {name=lMA2 lab=vddh}
 C {mos/hv_pmos.sym} -1060 -280 2 1 {name=MA3 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -980 -280 0 1 {name=lMA3 lab=vddh}
 C {mos/hv_pmos.sym} -880 -280 2 1 {name=MA4 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -800 -280 0 1 {name=lMA4 lab=vddh}
 C {mos/hv_pmos.sym} -700 -280 2 1 {name=MA5 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -620 -280 0 1 {name=lMA5 lab=vddh}
 C {mos/hv_pmos.sym} -520 -280 2 1 {name=MA6 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -440 -280 0 1 {name=lMA6 lab=vddh}
 C {mos/hv_pmos.sym} -340 -280 2 1 {name=MA7 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -260 -280 0 1 {name=lMA7 lab=vddh}
 C {mos/hv_pmos.sym} -160 -280 2 1 {name=MA8 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -80 -280 0 1 {name=lMA8 lab=vddh}
 C {mos/hv_pmos.sym} 1420 -280 2 0 {name=MB1 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1340 -280 0 0 {name=lMB1 lab=vddh}
 C {mos/hv_pmos.sym} 1240 -280 2 0 {name=MB2 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -280 0 0 {name=lMB2 lab=vddh}
 C {mos/hv_pmos.sym} 1060 -280 2 0 {name=MB3 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 -280 0 0 {name=lMB3 lab=vddh}
 C {mos/hv_pmos.sym} 880 -280 2 0 {name=MB4 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 -280 0 0 {name=lMB4 lab=vddh}
 C {mos/hv_pmos.sym} 700 -280 2 0 {name=MB5 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -280 0 0 {name=lMB5 lab=vddh}
 C {mos/hv_pmos.sym} 520 -280 2 0 {name=MB6 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 -280 0 0 {name=lMB6 lab=vddh}
 C {mos/hv_pmos.sym} 340 -280 2 0 {name=MB7 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 -280 0 0 {name=lMB7 lab=vddh}
 C {mos/hv_pmos.sym} 160 -280 2 0 {name=MB8 w=5.5u l=0.5u ng=1 m=1 as=1.045p ad=1.045p ps=5.69u pd=5.69u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1340 -280 0 1 {name=lMA1 lab=vddh}
+C {devices/lab_pin.sym} -1160 -280 0 1 {name=lMA2 lab=vddh}
+C {devices/lab_pin.sym} -980 -280 0 1 {name=lMA3 lab=vddh}
+C {devices/lab_pin.sym} -800 -280 0 1 {name=lMA4 lab=vddh}
+C {devices/lab_pin.sym} -620 -280 0 1 {name=lMA5 lab=vddh}
+C {devices/lab_pin.sym} -440 -280 0 1 {name=lMA6 lab=vddh}
+C {devices/lab_pin.sym} -260 -280 0 1 {name=lMA7 lab=vddh}
+C {devices/lab_pin.sym} -80 -280 0 1 {name=lMA8 lab=vddh}
+C {devices/lab_pin.sym} 1340 -280 0 0 {name=lMB1 lab=vddh}
+C {devices/lab_pin.sym} 1160 -280 0 0 {name=lMB2 lab=vddh}
+C {devices/lab_pin.sym} 980 -280 0 0 {name=lMB3 lab=vddh}
+C {devices/lab_pin.sym} 800 -280 0 0 {name=lMB4 lab=vddh}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=lMB5 lab=vddh}
+C {devices/lab_pin.sym} 440 -280 0 0 {name=lMB6 lab=vddh}
+C {devices/lab_pin.sym} 260 -280 0 0 {name=lMB7 lab=vddh}
 C {devices/lab_pin.sym} 80 -280 0 0 {name=lMB8 lab=vddh}
 C {devices/lab_wire.sym} -60 -360 0 0 {name=l1 lab=tail}
 C {devices/lab_wire.sym} -220 -140 0 0 {name=l2 lab=outm}
-C {sg13g2_pr/rppd.sym} -770 -30 0 0 {name=R1 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 770 -30 0 0 {name=R2 w=1u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -540 0 -490 {lab=vddh}
 N 0 -460 100 -460 {lab=vddh}
 N 100 -540 100 -460 {lab=vddh}

@@ -4,56 +4,56 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -1000 -720 0 1 {name=p7 lab=vdd}
-C {devices/ipin.sym} -1000 -410 0 0 {name=p2 lab=inm}
 C {devices/ipin.sym} 1000 -410 0 1 {name=p1 lab=inp}
+C {devices/ipin.sym} -1000 -410 0 0 {name=p2 lab=inm}
+C {devices/ipin.sym} -1000 20 0 0 {name=p3 lab=stb}
+C {devices/ipin.sym} -1000 -40 0 0 {name=p4 lab=stbb}
 C {devices/opin.sym} -1000 -120 0 1 {name=p5 lab=outp}
 C {devices/opin.sym} 1000 -120 0 0 {name=p6 lab=outm}
-C {devices/ipin.sym} -1000 -40 0 0 {name=p4 lab=stbb}
-C {devices/ipin.sym} -1000 20 0 0 {name=p3 lab=stb}
+C {devices/iopin.sym} -1000 -720 0 1 {name=p7 lab=vdd}
 C {devices/iopin.sym} -1000 100 0 1 {name=p8 lab=vss}
 C {mos/lv_pmos.sym} -20 -640 2 1 {name=M1 w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} -820 -90 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 820 -90 0 1 {name=M9 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} -820 -310 0 0 {name=M10 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 820 -310 0 1 {name=M11 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_pmos.sym} -580 -480 2 1 {name=MIA1 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 580 -480 2 0 {name=MIB1 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} -300 -480 2 1 {name=MIA2 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 300 -480 2 0 {name=MIB2 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} -580 -220 2 1 {name=MPA1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 580 -220 2 0 {name=MPB1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} -580 -20 0 0 {name=MNA1 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 580 -20 0 1 {name=MNB1 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_pmos.sym} -260 -220 2 0 {name=MPA2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_pmos.sym} 260 -220 2 1 {name=MPB2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {mos/lv_nmos.sym} -260 -20 0 1 {name=MNA2 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {mos/lv_nmos.sym} 260 -20 0 0 {name=MNB2 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -640 0 0 {name=l1 lab=stbb}
 C {devices/lab_wire.sym} -400 -560 0 0 {name=l0 lab=tail}
-C {mos/lv_pmos.sym} -580 -480 2 1 {name=MIA1 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -500 -480 0 1 {name=l2 lab=vdd}
-C {mos/lv_pmos.sym} -300 -480 2 1 {name=MIA2 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -480 0 1 {name=l3 lab=vdd}
-C {mos/lv_pmos.sym} -580 -220 2 1 {name=MPA1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -500 -220 0 1 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} -640 -220 0 0 {name=l5 lab=outm}
-C {mos/lv_pmos.sym} -260 -220 2 0 {name=MPA2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -340 -220 0 0 {name=l6 lab=vdd}
-C {mos/lv_nmos.sym} -580 -20 0 0 {name=MNA1 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -500 -20 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -640 -20 0 0 {name=l8 lab=outm}
-C {mos/lv_nmos.sym} -260 -20 0 1 {name=MNA2 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -340 -20 0 0 {name=l9 lab=vss}
-C {mos/lv_nmos.sym} -820 -310 0 0 {name=M10 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 -310 0 0 {name=l10 lab=stbb}
 C {devices/lab_pin.sym} -740 -310 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} -800 -250 0 0 {name=l12 lab=vss}
-C {mos/lv_nmos.sym} -820 -90 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -740 -90 0 1 {name=l13 lab=vss}
-C {mos/lv_pmos.sym} 580 -480 2 0 {name=MIB1 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -480 0 0 {name=l14 lab=vdd}
-C {mos/lv_pmos.sym} 300 -480 2 0 {name=MIB2 w=3.0u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l15 lab=vdd}
-C {mos/lv_pmos.sym} 580 -220 2 0 {name=MPB1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -220 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 640 -220 0 1 {name=l17 lab=outp}
-C {mos/lv_pmos.sym} 260 -220 2 1 {name=MPB2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -220 0 1 {name=l18 lab=vdd}
-C {mos/lv_nmos.sym} 580 -20 0 1 {name=MNB1 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -20 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 640 -20 0 1 {name=l20 lab=outp}
-C {mos/lv_nmos.sym} 260 -20 0 0 {name=MNB2 w=1u l=0.26u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -20 0 1 {name=l21 lab=vss}
-C {mos/lv_nmos.sym} 820 -310 0 1 {name=M11 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 -310 0 1 {name=l22 lab=stbb}
 C {devices/lab_pin.sym} 740 -310 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 800 -250 0 1 {name=l24 lab=vss}
-C {mos/lv_nmos.sym} 820 -90 0 1 {name=M9 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -90 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 880 -90 0 1 {name=l26 lab=stbb}
 C {devices/lab_wire.sym} -400 -340 0 0 {name=l90 lab=nodep}
