@@ -6,7 +6,7 @@ SUBCIRCUITS := build/netlists/ladder_subckt.spice build/netlists/bias_subckt.spi
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym xschem/mos/*.sym)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-JOBS ?= 3
+JOBS ?= $(shell nproc)
 STAIRCASE_RUNS := build/signoff/staircase
 
 export PDK_ROOT ?= /opt/pdk

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how the first cut of emeref was sized, every design failure met on the way with its cause and fix, and the runs that answer the design review. Every figure comes from the schematic with estimated wire loads, simulated in ngspice with the PDK's PSP and r3_cmc models through ``signoff sim signoff/emeref.toml BENCH --corner CORNER``. Nothing has been extracted yet.
+These notes record how emeref was sized, every design failure met on the way with its cause and fix, and the runs that answer the design review. They are simulated in ngspice with the PDK's PSP and r3_cmc models through ``signoff sim signoff/emeref.toml BENCH --corner CORNER``. The sections up to "Maximum time step" describe the first cut, simulated on the schematic with estimated wire loads. The sections from "Second cut of the slice" on describe the slice with unit devices and its layout, and each figure there says whether the schematic or the extracted slice made it.
 
 Blocks
 ------
@@ -209,3 +209,78 @@ Maximum time step
 Every transient sets a maximum step. The staircase and acquisition benches use 1 ns, the converter benches that time a single event 200 ps, and the slice benches 20 ps. The staircase step was chosen by running segment 4 at tt once at 20 ps and once at 1 ns: both read codes 32 to 39 right, the held input at the LSB strobe differs by at most 0.12 mV, and power by 0.002 mW. A 2 ns step cut only a tenth of the time points in a 110 ns run, because the 31 LSB latches and the delay lines of the clock generator set the step, not the limit.
 
 A staircase segment simulates 480 ns (a warm-up conversion and eight code centres) and counts about 1,800 time points at 5 Newton iterations each. Each iteration evaluates about 2,350 PSP transistors, 1,024 of them in the 32 flip-flop loads. The run of segment 2 at tt took 4.7 CPU minutes with four other runs on the machine, and the run of segment 4 took 6.6 CPU minutes with six. In the sign-off run of ``signoff run signoff/emeref.toml`` with eight runs at once, the 64 segments took 5.3 to 13.8 minutes each (median 7.4), and the whole run 68 minutes on 8 cores with 465 CPU minutes, with other runs on the machine for its first half. Two runs of CI on a clean clone (``bash .ci/run``) took 64.7 and 59.5 minutes, with 485 and 445 CPU minutes. The segment misses its 4-minute aim, and CI lies at its 60-minute aim. Without the flip-flop loads a segment took 3.5 minutes in the same conditions as the 4.7-minute run.
+
+Second cut of the slice
+-----------------------
+
+The kit draws the length and width of a MOS device once per instance, with an absolute sigma (3 nm for sg13_hv and 2 nm for sg13_lv) that does not scale with area, and all fingers of one instance share that draw. Only the threshold and mobility terms scale with area. Every matched pair is therefore netlisted as the unit devices that its common-centroid layout places, each its own instance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - First cut
+     - Second cut
+   * - preamp input pair, main and twin
+     - one 44/0.5 um device a side, 4 fingers
+     - 8 units of 5.5/0.5 um a side, a cross-quad
+   * - StrongARM input pair
+     - one 3/0.5 um device a side
+     - 2 units of 3/0.5 um a side
+   * - StrongARM cross-coupled PMOS
+     - one 2/0.13 um device a side
+     - 2 units of 1/0.13 um a side
+   * - StrongARM cross-coupled NMOS
+     - one 1/0.13 um device a side
+     - 2 units of 1/0.26 um a side
+
+The sizes of the StrongARM came from a bench of the latch alone, run from a scratch copy that is not committed, driven from DC sources at the preamp's output common mode of 0.44 V, with its offset found by bisection over 60 fixed-seed samples at ff_hot. With the preamp pair already split into units and the latch pairs split as in the table but with the NMOS pair at 1/0.13 um, the latch alone had 8.1 mV of offset. Turning off the mismatch of every group but one (the PDK's mm_ok instance parameter) split it into 3.7 mV from the input pair, 4.4 mV from the cross-coupled PMOS, 6.7 mV from the cross-coupled NMOS and 1.7 mV from the tail and reset switches. The NMOS pair at 1/0.13 um dominated, through the threshold roll-off at the shortest length. At 2 units of 1/0.26 um a side the latch alone fell to 5.7 mV, and because that pair now turns on later, the latch decided a 0.5 mV input in 1.84 ns at ss_cold instead of 2.17 ns. Longer cross-coupled PMOS units (2/0.26 or 1/0.26 um) did not help (6.5 and 6.2 mV). The input units were then widened from 1.5 to 3 um for the decision time of the drawn slice (see below), which also brought the latch alone to 5.2 mV.
+
+Whole-slice runs of the offset bench at ff_hot and vref 0.2125 V, 30 samples on the schematic, carry about 13 % of statistical spread, which made several single comparisons misleading. They gave 1.85 mV with only the preamp pair split (the latch as in the first cut), 2.24 to 2.59 mV with the latch pairs split as well, and 1.60 mV (20 samples) with mismatch in the preamp pair alone. The bench of the latch alone settled the question, because it runs 60 samples in two minutes.
+
+Drawn slice
+-----------
+
+The slice is drawn by ``layout/slice.tcl`` in Magic, from the kit's device generators, and signed off by ``signoff run signoff/slice.toml`` (DRC in the kit's KLayout deck, LVS with netgen, extraction of capacitance, and the resolve row on the extracted slice). It is 40.0 um wide and 155.0 um high, so 32 slices line up along a 1280 um row, and vhold, sel, selb, stb and stbb cross it as horizontal Metal3 straps. The main and twin preamp pairs are cross-quads side by side (ABBA over BAAB, a dummy gate at each row end), the StrongARM's three pairs are ABBA, the load resistors are four interdigitated series segments each, and a p+ guard ring on vss surrounds the vddh well. Magic extracts every placed unit as its own device, so the extracted slice keeps the 32 preamp units, 4 input units and 8 cross-coupled units of the schematic as separate instances with their own mismatch draws. LVS merges them only for the comparison.
+
+The extracted slice carries more wiring than the first cut's estimates, most of all on the preamp outputs (37.9 and 37.1 fF on pre_p and pre_m against 10 fF) and the StrongARM outputs (11.0 and 15.4 fF on set and reset against 3 fF). The estimated wire loads inside the slice were removed from its schematic, because the extracted netlist replaces them and LVS refuses ideal capacitors. The estimates on vhold, the ladder taps and the select lines stay at the converter level.
+
+Layout failures
+^^^^^^^^^^^^^^^
+
+Gate via too close to the contacts (M2.b)
+   On the 0.5 um wide lv devices the kit's gate via sat too close to the source and drain vias. The gate via is now drawn beside the poly contact, with its own Metal2 end cap (M2.c1) and its Metal1 kept away from the diffusion contacts (M1.b).
+
+Metal4 columns off grid (M4.b, M4.e)
+   Hand-placed Metal4 columns for the symmetric nets fell between the grid positions of the automatic ones. Grid positions within one pitch of a hand-placed column are now kept free.
+
+Well ties too far (LU.a)
+   hv PMOS lay more than 20 um from a well tie. A second hv well tap was added under the quads.
+
+Resistors missing in LVS
+   Magic writes rppd without the EXTBlock layer (111/0). ``layout/extblock.py`` adds it to the GDS.
+
+Selector well floating in LVS
+   Its tap was out of reach of the vdd column, which is now placed inside the tap.
+
+Resolve too slow on the extracted slice
+   The first extracted slice decided 6.25 mV in 5.5 ns at ss_cold with vddh 3.6 V, and missed decisions there, because set and reset carried 25 and 22 fF of wiring with 8.5 fF between them. With those capacitors deleted in a scratch copy the same run gave 2.34 ns. The SR latch, the cross pairs and the inputs were regrouped in two short rows and the selector moved to its own row, which gave 3.99 ns. With the cross-coupled NMOS at 1/0.26 um the figure was 4.08 ns. Input units of 3 um instead of 1.5 um bring it to 3.43 ns.
+
+No decision at ff_hot with vddh 3.0 V
+   The latch always decided the same way, because reset carried more capacitance than set. Matched track lengths and an SR latch with both inputs in the middle fixed it. Reset still carries 4.4 fF more than set.
+
+Resolve bench blind to a missing decision
+   When the latch never decided, ngspice stopped on a vector that did not exist instead of printing 25 ns, so the planted select-line fault was not caught. The deck now sets the decision time to zero before the measure, so a missing decision prints 25 ns.
+
+Converter trip points
+---------------------
+
+``benches/trippoint.sp`` finds the DC input at which the whole converter, in the bench network, changes its decision at one tap. The MSB is forced in test mode for the LSB taps, and slice 0 decides at tap 32. Each step of the bisection is a conversion one LSB on the approach side of the test level, followed by the test conversion, so that the previous state of the latches and the select lines comes from below (approach 1) or from above (approach -1). Eight steps cover a window of +/-12.5 mV around the tap. A search that reads one value only, or ends on an edge of its window, prints 1000 mV. A stepped sweep then runs nine conversions 0.5 mV apart across the trip point in the approach direction and counts how often the decision changes, which must be exactly once.
+
+On the schematic with unit devices (StrongARM input units of 1.5 um and cross-coupled NMOS units of 1/0.13 um, FF loads on the outputs), the bisection at tap 32 from below at tt gave -0.19 mV against the tap node. The sweep in the same run read 0, 0, 0, 0, 1, 1, 0, 0, 1, so the decision of slice 0 is not monotonic. With the cross-coupled NMOS units at 1/0.26 um, a sweep from 2 mV below to 2 mV above the ideal tap read 1, 0, 0, 0, 1, 0, 0, 1, 1 stepping up and 1, 1, 0, 0, 1, 0, 0, 0, 0 stepping down.
+
+Probes of slice 0 at tt, one conversion after a conversion 12.5 mV above, show the mechanism that the review found. At the MSB strobe the StrongARM lifts both preamp outputs by 78 mV in common mode. Through the drain-gate capacitance of half B this lifts ref_main, which hangs on the selector and the ladder, by 4.2 to 4.8 mV within 0.2 ns, while vhold, a 4 pF node, moves by 0.2 mV. The preamp outputs lose about 5 mV of their 9.7 mV difference during the first 0.5 ns of the decision, which is where the latch is most sensitive.
+
+A neutralising device was tried in a scratch copy: an hv PMOS of the pair's length with its gate on ref_main and its source and drain on stbb, which falls at the strobe, and a second one on vhold, so that both gates of the preamp see the same correction. With 0.5 um devices the swing of ref_main after the MSB strobe fell from +4.2 mV to -2.8 to +0.9 mV at 1.5 um, and the common part of the LSB-strobe kick on vhold went from +1.57 mV to -3.08 mV at 1.5 um and -7.55 mV at 3 um, so about 0.5 um cancels it. With 0.5 um devices the sweep stepping down became monotonic (1, 1, 0, 0, 0, 0, 0, 0, 0, trip point between 1.0 and 1.5 mV above the ideal tap), but stepping up it still read 0, 0, 0, 0, 1, 0, 0, 1, 1. A second cause remains, as the review found with 2 pF on ref_main. The neutralising devices are not in the design, because the second cause is not found and the latch's input units have since doubled, which doubles the kick that they must cancel.
+
+The bisection and the sweep over taps 1, 31, 32, 33 and 63, at tt and ss_cold, both directions, were started on the extracted slice and stopped for time after two of the twenty runs had used 14 CPU minutes each without finishing. They are not done.

@@ -72,3 +72,33 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - serious
      - Size d2 for the decision at about 0.5 mV, at both temperature extremes and both vddh limits, and take it out of the track time. Measure the trip point through the clock generator from both SR states.
      - History bench at ss_cold and ss_hot, vddh 3.0 and 3.6 V: the trip point of slice 20 moves by at most 0.086 mV between the two preset states with an earlier 10-step version of the deck, and by at most 0.063 mV in the row trip_history of the CI run with the committed 8-step deck, because d2 (4.21 ns at ss_cold, 5.11 ns at ss_hot) covers the slowest decision at 0.5 mV overdrive (3.18 ns at ss_cold, vddh 3.6 V). The case does not occur in this design, and the project's own row trip_history (at most 1 mV at ss_cold and ss_hot, vddh 3.0 and 3.6 V) keeps it so
+   * - 12
+     - The offset comes from how the PDK draws length. Each instance gets one length draw of 3 nm (hv) whatever its fingers, so the 4-finger 44/0.5 um pair carried about 1.8 mV of the preamp's 2.25 mV at ff_hot, and a 1 um pair would cost gain, load voltage and hold-node capacitance.
+     - serious
+     - Every matched pair netlisted as the unit devices that its common-centroid layout places, kept separate in the extracted slice. The rest taken from the latch share.
+     - Preamp pairs in 8 units a side, StrongARM pairs in 2 units a side, cross-coupled NMOS lengthened to 0.26 um, which took the latch alone from 8.1 to 5.7 mV at ff_hot. Offset row on the extracted slice: RESULT_OFFSET. See the design notes, "Second cut of the slice".
+   * - 13
+     - Nothing measured how the LSB-strobe kick on vhold moves the LSB transitions against transition 32.
+     - serious
+     - Converter trip-point bench at taps 1, 31, 32, 33 and 63 at tt and ss_cold, both directions, then a cascode or neutralisation.
+     - ``benches/trippoint.sp`` is built (bisection with a preset conversion on the approach side, then a stepped sweep that counts decision changes). A neutralising device of 0.5 um on both preamp gates cancelled the common part of the LSB-strobe kick (+1.57 mV without it) in a scratch copy, and is not in the design yet. RESULT_TRIP
+   * - 14
+     - CI ran at three times its aim, and nothing bounded what was still to come.
+     - serious
+     - 240 CPU minutes for the whole sign-off, with a budget by bench.
+     - Inverter loads, KLU, a shorter offset search (0.04 to 0.05 CPU minutes a run) and a shorter history search. RESULT_CI
+   * - 15
+     - The offset row never ran at the lowest-gain supply, 125 C with vddh at 3.0 V.
+     - moderate
+     - The project's own row offset_sigma_low_vddh at ss_hot and ff_hot with vddh 3.0 V.
+     - RESULT_LOWVDDH
+   * - 16
+     - The offset and history bisections passed a dead comparator.
+     - moderate
+     - Print a failing value when the final interval touches an edge of its window or d took one value only.
+     - Both decks print 1000 in that case and say why. The offset bench with the StrongARM's tail switch held off, in a scratch copy at tt and vref 0.2125 V with 3 samples, printed 1000 in every sample, and sign-off refused the row as not measured, so it fails. The trip-point bench has the same guard.
+   * - 17
+     - Slice 0's decision in the converter was not a clean function of its input.
+     - serious
+     - Find the mechanism and fix it with the LSB-strobe kick.
+     - The first mechanism is confirmed in probes at tt: the StrongARM lifts both preamp outputs by 78 mV at its strobe, and ref_main follows by 4.2 to 4.8 mV within 0.2 ns while vhold stays. A 0.5 um neutralising device made the sweep stepping down monotonic in a scratch copy, but stepping up stayed non-monotonic, so a second cause remains. Not fixed.
