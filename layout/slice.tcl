@@ -48,6 +48,8 @@ set latch_track_pitch 0.7
 set latch_x 6.0
 set latch_pitch 1.5
 set track_width 0.28
+set compensation_main 7.3
+set compensation_twin 6.5
 set channel_margin 0.45
 set column_pitch 0.7
 set column_width 0.28
@@ -383,8 +385,11 @@ proc plan_channel {nets side order} {
 }
 
 set planned_rows {}
-proc plan_row {name placed {order {}}} {
+proc plan_row {name placed {order {}} {down_order {}} {down_extra {}}} {
     global planned_rows
+    if {$down_order eq {}} {
+        set down_order $order
+    }
     set up [plan_channel [channel_nets $placed up] above $order]
     set top_extent 0.0
     set bottom_extent 0.0
@@ -395,7 +400,7 @@ proc plan_row {name placed {order {}}} {
     }
     lassign [take [expr {$top_extent - $bottom_extent}]] top bottom
     set y_row [snap [expr {$top - $top_extent}]]
-    set down [plan_channel [channel_nets $placed down] below $order]
+    set down [plan_channel [concat [channel_nets $placed down] $down_extra] below $down_order]
     lappend planned_rows [list $name $placed $y_row $up $down]
     return [list $top $bottom]
 }
@@ -444,11 +449,13 @@ plan_row tail [concat \
 plan_row quad0 [concat \
     [at_pitch [quad_row main 0 vhold ref_main pre_m pre_p tail_main] $main_x $hv_pitch] \
     [at_pitch [quad_row twin 0 vhold ref_twin twin_m twin_p tail_twin] $twin_x $hv_pitch]] \
-    {vhold ref_main ref_twin vddh tail_main tail_twin pre_m pre_p twin_m twin_p}
+    {ref_main ref_twin vhold vddh} \
+    {vddh tail_main tail_twin pre_m pre_p vhold twin_p twin_m} vhold
 plan_row quad1 [concat \
     [at_pitch [quad_row main 1 vhold ref_main pre_m pre_p tail_main] $main_x $hv_pitch] \
     [at_pitch [quad_row twin 1 vhold ref_twin twin_m twin_p tail_twin] $twin_x $hv_pitch]] \
-    {ref_twin ref_main vhold vddh tail_twin tail_main pre_p pre_m twin_p twin_m}
+    {ref_twin ref_main vhold vddh} \
+    {vddh tail_twin tail_main pre_m pre_p vhold twin_p twin_m} vhold
 plan_tap vddh hvntap [expr {$hv_well_x1 + 0.7}] [expr {$hv_well_x2 - 0.7}] 0.6
 take 0.3
 set hv_well_bottom $cursor
@@ -562,6 +569,18 @@ foreach planned $planned_rows {
 }
 puts "placed $instance_count devices"
 
+# Run a vhold track beside pre_p and twin_p below each quad row, because the
+# vhold gates already couple to pre_m and twin_m inside the A units.
+foreach planned $planned_rows {
+    lassign $planned name placed y_row up down
+    if {[dict exists $down vhold]} {
+        set y [dict get $down vhold]
+        extend_track [list vhold $y] [expr {$slice_width / 2.0 - $compensation_main}]
+        extend_track [list vhold $y] [expr {$slice_width / 2.0 + $compensation_twin}]
+        dict set track_channels [list vhold $y] [list $name down]
+    }
+}
+
 # guard ring between the preamp and the latch
 proc ring {x1 y1 x2 y2 width} {
     set inset 0.12
@@ -639,6 +658,9 @@ set column_hints [dict create \
     twin_p [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
     set [expr {$cross_x - $latch_pitch / 2.0}] \
     reset [expr {$rest_x - $latch_pitch / 2.0}] \
+    vhold [expr {$slice_width / 2.0}] \
+    ref_main 9.1 \
+    ref_twin [expr {$slice_width - 9.1}] \
     vdd 2.4]
 
 set free_columns {}
@@ -748,6 +770,29 @@ foreach item $tap_columns {
     square via3 $x $y 0.1
     square via3 $x $strap_y 0.1
     rect metal4 [expr {$x - $column_width / 2.0}] [expr {min($y, $strap_y) - 0.15}] [expr {$x + $column_width / 2.0}] [expr {max($y, $strap_y) + 0.15}]
+}
+
+# Give the gate tracks of vhold and both taps one span in both quad rows, because
+# their lengths set the coupling from vhold to ref_main and ref_twin.
+foreach net {vhold ref_main ref_twin} {
+    set keys {}
+    set span {}
+    foreach key [dict keys $track_spans] {
+        lassign [dict get $track_channels $key] channel direction
+        if {[lindex $key 0] ne $net || ![string match quad* $channel] || $direction ne "up"} {
+            continue
+        }
+        lappend keys $key
+        lassign [dict get $track_spans $key] x1 x2
+        if {$span eq {}} {
+            set span [list $x1 $x2]
+        } else {
+            set span [list [expr {min($x1, [lindex $span 0])}] [expr {max($x2, [lindex $span 1])}]]
+        }
+    }
+    foreach key $keys {
+        dict set track_spans $key $span
+    }
 }
 
 # matched nets get tracks of equal span in every channel they share
