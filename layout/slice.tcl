@@ -9,7 +9,7 @@ set tail_l 2.0
 set tail_units 4
 set load_w 1.0
 set load_l 146.0
-set load_segments 4
+set load_segments 2
 
 # selector devices
 set select_nw 2.0
@@ -40,7 +40,6 @@ set sr_nl 0.13
 # floorplan
 set slice_width 40.0
 set hv_pitch 1.6
-set tail_pitch 3.4
 set load_pitch 2.0
 set lv_gap 0.4
 set track_pitch 0.6
@@ -83,15 +82,66 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Dummy gates are the hv PMOS cell with its diffusion and drain and source
+# metal taken out, so that they keep the poly pitch of the end units without
+# extracting as transistors.
+proc dummy_gate {w l} {
+    set name [string map {. p} "dummy_gate_${w}_${l}"]
+    set device [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf 1 guard 0 topc 1 botc 0]
+    load $device
+    select top cell
+    set bbox [box values]
+    flatten $name
+    load $name
+
+    # gate contact and channel
+    box values {*}$bbox
+    select area pc
+    set head [select bbox]
+    select clear
+    box values {*}$bbox
+    select area hvpfet
+    set gate [select bbox]
+    select clear
+
+    # diffusion and strap metal out, poly across the channel
+    box values {*}$bbox
+    erase hvpfet
+    erase hvpdiff
+    erase hvpdc
+    box values [lindex $bbox 0] [lindex $bbox 1] [lindex $bbox 2] [expr {[lindex $head 1] - 0.09}]
+    erase metal1
+    erase via1
+    erase metal2
+    erase labels
+    box values {*}$gate
+    paint poly
+    return $name
+}
+
 # device cells, generated once for each size
 array set device_cache {}
 proc device {model w l args} {
     global device_cache
     set key [list $model $w $l {*}$args]
     if {![info exists device_cache($key)]} {
+        set fingers 1
         if {$model eq "rppd"} {
             set cell [magic::gencell_makecell sg13g2::rppd w $w l $l guard 0 bar 0 {*}$args]
             set labels {R1 R2}
+        } elseif {$model eq "dummy_gate"} {
+            set cell [dummy_gate $w $l]
+            set labels {G}
+        } elseif {[dict exists $args nf] && [dict get $args nf] > 1} {
+            set fingers [dict get $args nf]
+            set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l guard 0 {*}$args]
+            set labels {}
+            for {set i 0} {$i < $fingers} {incr i} {
+                lappend labels G$i
+            }
+            for {set i 0} {$i < $fingers} {incr i} {
+                lappend labels [expr {$i % 2 ? "S$i" : "D$i"}]
+            }
         } else {
             set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 guard 0 {*}$args]
             set labels {D S G}
@@ -104,6 +154,13 @@ proc device {model w l args} {
             findlabel $name
             set b [box values]
             dict set terminals $name [list [lindex $b 0] [lindex $b 1]]
+        }
+
+        # The generator labels every diffusion strip but the last one.
+        if {$fingers > 1} {
+            lassign [dict get $terminals [lindex $labels end]] x1 y1
+            lassign [dict get $terminals [lindex $labels end-1]] x0 y0
+            dict set terminals [expr {$fingers % 2 ? "S$fingers" : "D$fingers"}] [list [expr {2 * $x1 - $x0}] $y1]
         }
         set device_cache($key) [list $cell $bbox $terminals]
         load slice
@@ -131,6 +188,26 @@ proc mos_unit {name model w l gate drain source direction} {
     return [list $name [list $model $w $l {*}$options] [list G $gate $direction D $drain $sd S $source $sd]]
 }
 
+proc dummy_unit {name w l gate} {
+    return [list $name [list dummy_gate $w $l] [list G $gate up]]
+}
+
+# a multi-finger hv PMOS, its drain on the outer strips
+proc finger_unit {name w l fingers gate drain source} {
+    set pins {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend pins G$i $gate up
+    }
+    for {set i 0} {$i <= $fingers} {incr i} {
+        if {$i % 2} {
+            lappend pins S$i $source down
+        } else {
+            lappend pins D$i $drain down
+        }
+    }
+    return [list $name [list sg13_hv_pmos $w $l nf $fingers topc 1 botc 0] $pins]
+}
+
 proc resistor_unit {name w l top bottom} {
     return [list $name [list rppd $w $l] [list R1 $top up R2 $bottom down]]
 }
@@ -153,7 +230,7 @@ proc quad_pattern {units row} {
 
 proc quad_row {prefix row vin vref outa outb tail} {
     global pair_w pair_l pair_units
-    set units [list [mos_unit ${prefix}_dummy_l$row sg13_hv_pmos $pair_w $pair_l vddh vddh vddh up]]
+    set units [list [dummy_unit ${prefix}_dummy_l$row $pair_w $pair_l vddh]]
     set count(A) 0
     set count(B) 0
     foreach half [quad_pattern $pair_units $row] {
@@ -165,16 +242,14 @@ proc quad_row {prefix row vin vref outa outb tail} {
             lappend units [mos_unit ${prefix}_b$index sg13_hv_pmos $pair_w $pair_l $vref $outb $tail up]
         }
     }
-    lappend units [mos_unit ${prefix}_dummy_r$row sg13_hv_pmos $pair_w $pair_l vddh vddh vddh up]
+    lappend units [dummy_unit ${prefix}_dummy_r$row $pair_w $pair_l vddh]
     return $units
 }
 
 # preamp tails
 set tail_units_list {}
 foreach prefix {main twin} {
-    for {set i 1} {$i <= $tail_units} {incr i} {
-        lappend tail_units_list [mos_unit ${prefix}_tail$i sg13_hv_pmos [expr {$tail_w / $tail_units}] $tail_l vbias tail_$prefix vddh up]
-    }
+    lappend tail_units_list [finger_unit ${prefix}_tail [expr {$tail_w / $tail_units}] $tail_l $tail_units vbias tail_$prefix vddh]
 }
 
 # cross-quads, main left and twin right
@@ -182,9 +257,8 @@ set quad_span [expr {($pair_units + 2) * $hv_pitch}]
 set quad_gap 1.6
 set main_x [expr {($slice_width - 2 * $quad_span - $quad_gap) / 2 + $hv_pitch / 2}]
 set twin_x [expr {$main_x + $quad_span + $quad_gap}]
-set tail_span [expr {$tail_units * $tail_pitch}]
-set main_tail_x [expr {$main_x - $hv_pitch / 2 + ($quad_span - $tail_span) / 2 + $tail_pitch / 2}]
-set twin_tail_x [expr {$twin_x - $hv_pitch / 2 + ($quad_span - $tail_span) / 2 + $tail_pitch / 2}]
+set main_tail_x [expr {$main_x - $hv_pitch / 2 + $quad_span / 2}]
+set twin_tail_x [expr {$twin_x - $hv_pitch / 2 + $quad_span / 2}]
 
 # load segments, interdigitated in a common-centroid order
 set load_nets {pre_m pre_p twin_m twin_p}
@@ -443,8 +517,8 @@ set hv_well_x2 [expr {$ring_x2 - $ring_width - 1.4}]
 take 0.3
 plan_tap vddh hvntap [expr {$hv_well_x1 + 0.7}] [expr {$hv_well_x2 - 0.7}] 0.6
 plan_row tail [concat \
-    [at_pitch [lrange $tail_units_list 0 [expr {$tail_units - 1}]] $main_tail_x $tail_pitch] \
-    [at_pitch [lrange $tail_units_list $tail_units end] $twin_tail_x $tail_pitch]] \
+    [at_pitch [lrange $tail_units_list 0 0] $main_tail_x 0] \
+    [at_pitch [lrange $tail_units_list 1 1] $twin_tail_x 0]] \
     {vbias vddh tail_main tail_twin}
 plan_row quad0 [concat \
     [at_pitch [quad_row main 0 vhold ref_main pre_m pre_p tail_main] $main_x $hv_pitch] \
