@@ -548,21 +548,26 @@ set track_pitch $latch_track_pitch
 set lv_well_top $cursor
 take 0.3
 plan_tap vdd ntap 1.6 [expr {$slice_width - 1.6}] 0.6
-set latch_order {set nodep stbb reset nodem vdd vss d db pre_m pre_p}
+# Set and reset take turns nearest each row and sit on either side of the
+# nodep and nodem or d and db tracks, so that both carry the same wire load.
+set prow_up_order {set db d reset stbb pre_m pre_p}
+set prow_down_order {set nodep nodem reset vdd d db}
+set nrow_up_order {reset nodem nodep set vss d db}
+set nrow_down_order {reset d db set stbb}
 set cross_x [expr {$latch_x + [llength $sr_p] * $latch_pitch}]
 set rest_x [expr {$cross_x + [llength $sa_cross_p] * $latch_pitch}]
 set cross_center [expr {$cross_x + ([llength $sa_cross_p] - 1) * $latch_pitch / 2.0}]
 plan_row prow [concat \
     [at_pitch $sr_p $latch_x $latch_pitch] \
     [at_pitch $sa_cross_p $cross_x $latch_pitch] \
-    [packed [list {*}$sa_inputs $sa_tail_unit] $rest_x $lv_gap]] $latch_order
+    [packed [list {*}$sa_inputs $sa_tail_unit] $rest_x $lv_gap]] $prow_up_order $prow_down_order
 set lv_well_bottom [expr {[lindex $planned_rows end 2] + [lindex [device {*}[lindex $sa_tail_unit 1]] 1 1] - 0.3}]
 
 # NMOS row and the substrate tap
 plan_row nrow [concat \
     [at_pitch $sr_n $latch_x $latch_pitch] \
     [at_pitch $sa_cross_n $cross_x $latch_pitch] \
-    [at_pitch $sa_resets [expr {$rest_x + 0.4}] $latch_pitch]] $latch_order
+    [at_pitch $sa_resets [expr {$rest_x + 0.4}] $latch_pitch]] $nrow_up_order $nrow_down_order
 plan_tap vss ptap 1.6 [expr {$slice_width - 1.6}] 0.6
 take 1.0
 
@@ -725,6 +730,8 @@ foreach tap $taps {
 }
 set edge_ports {tlo thi}
 
+# The tap columns stay clear of pre_m and pre_p, and the vss column is placed
+# where set and reset extract equal capacitance.
 set column_hints [dict create \
     pre_m [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 - $column_pitch}] \
     pre_p [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
@@ -733,8 +740,11 @@ set column_hints [dict create \
     set [expr {$cross_x - $latch_pitch / 2.0}] \
     reset [expr {$rest_x - $latch_pitch / 2.0}] \
     vhold [expr {$slice_width / 2.0}] \
-    ref_main 9.1 \
-    ref_twin [expr {$slice_width - 9.1}] \
+    ref_main 4.2 \
+    ref_twin [expr {$slice_width - 4.2}] \
+    vss 18.95 \
+    nodep 21.7 \
+    nodem 22.4 \
     vdd 2.4]
 
 set free_columns {}
