@@ -9,7 +9,7 @@ set tail_l 2.0
 set tail_units 4
 set load_w 1.0
 set load_l 146.0
-set load_segments 4
+set load_segments 2
 
 # selector devices
 set select_nw 2.0
@@ -40,7 +40,6 @@ set sr_nl 0.13
 # floorplan
 set slice_width 40.0
 set hv_pitch 1.6
-set tail_pitch 3.4
 set load_pitch 2.0
 set lv_gap 0.4
 set track_pitch 0.6
@@ -48,6 +47,8 @@ set latch_track_pitch 0.7
 set latch_x 6.0
 set latch_pitch 1.5
 set track_width 0.28
+set compensation_main 7.3
+set compensation_twin 6.5
 set channel_margin 0.45
 set column_pitch 0.7
 set column_width 0.28
@@ -81,15 +82,66 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Dummy gates are the hv PMOS cell with its diffusion and drain and source
+# metal taken out, so that they keep the poly pitch of the end units without
+# extracting as transistors.
+proc dummy_gate {w l} {
+    set name [string map {. p} "dummy_gate_${w}_${l}"]
+    set device [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf 1 guard 0 topc 1 botc 0]
+    load $device
+    select top cell
+    set bbox [box values]
+    flatten $name
+    load $name
+
+    # gate contact and channel
+    box values {*}$bbox
+    select area pc
+    set head [select bbox]
+    select clear
+    box values {*}$bbox
+    select area hvpfet
+    set gate [select bbox]
+    select clear
+
+    # diffusion and strap metal out, poly across the channel
+    box values {*}$bbox
+    erase hvpfet
+    erase hvpdiff
+    erase hvpdc
+    box values [lindex $bbox 0] [lindex $bbox 1] [lindex $bbox 2] [expr {[lindex $head 1] - 0.09}]
+    erase metal1
+    erase via1
+    erase metal2
+    erase labels
+    box values {*}$gate
+    paint poly
+    return $name
+}
+
 # device cells, generated once for each size
 array set device_cache {}
 proc device {model w l args} {
     global device_cache
     set key [list $model $w $l {*}$args]
     if {![info exists device_cache($key)]} {
+        set fingers 1
         if {$model eq "rppd"} {
             set cell [magic::gencell_makecell sg13g2::rppd w $w l $l guard 0 bar 0 {*}$args]
             set labels {R1 R2}
+        } elseif {$model eq "dummy_gate"} {
+            set cell [dummy_gate $w $l]
+            set labels {G}
+        } elseif {[dict exists $args nf] && [dict get $args nf] > 1} {
+            set fingers [dict get $args nf]
+            set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l guard 0 {*}$args]
+            set labels {}
+            for {set i 0} {$i < $fingers} {incr i} {
+                lappend labels G$i
+            }
+            for {set i 0} {$i < $fingers} {incr i} {
+                lappend labels [expr {$i % 2 ? "S$i" : "D$i"}]
+            }
         } else {
             set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 guard 0 {*}$args]
             set labels {D S G}
@@ -102,6 +154,13 @@ proc device {model w l args} {
             findlabel $name
             set b [box values]
             dict set terminals $name [list [lindex $b 0] [lindex $b 1]]
+        }
+
+        # The generator labels every diffusion strip but the last one.
+        if {$fingers > 1} {
+            lassign [dict get $terminals [lindex $labels end]] x1 y1
+            lassign [dict get $terminals [lindex $labels end-1]] x0 y0
+            dict set terminals [expr {$fingers % 2 ? "S$fingers" : "D$fingers"}] [list [expr {2 * $x1 - $x0}] $y1]
         }
         set device_cache($key) [list $cell $bbox $terminals]
         load slice
@@ -129,6 +188,26 @@ proc mos_unit {name model w l gate drain source direction} {
     return [list $name [list $model $w $l {*}$options] [list G $gate $direction D $drain $sd S $source $sd]]
 }
 
+proc dummy_unit {name w l gate} {
+    return [list $name [list dummy_gate $w $l] [list G $gate up]]
+}
+
+# a multi-finger hv PMOS, its drain on the outer strips
+proc finger_unit {name w l fingers gate drain source} {
+    set pins {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend pins G$i $gate up
+    }
+    for {set i 0} {$i <= $fingers} {incr i} {
+        if {$i % 2} {
+            lappend pins S$i $source down
+        } else {
+            lappend pins D$i $drain down
+        }
+    }
+    return [list $name [list sg13_hv_pmos $w $l nf $fingers topc 1 botc 0] $pins]
+}
+
 proc resistor_unit {name w l top bottom} {
     return [list $name [list rppd $w $l] [list R1 $top up R2 $bottom down]]
 }
@@ -151,7 +230,7 @@ proc quad_pattern {units row} {
 
 proc quad_row {prefix row vin vref outa outb tail} {
     global pair_w pair_l pair_units
-    set units [list [mos_unit ${prefix}_dummy_l$row sg13_hv_pmos $pair_w $pair_l vddh vddh vddh up]]
+    set units [list [dummy_unit ${prefix}_dummy_l$row $pair_w $pair_l vddh]]
     set count(A) 0
     set count(B) 0
     foreach half [quad_pattern $pair_units $row] {
@@ -163,16 +242,14 @@ proc quad_row {prefix row vin vref outa outb tail} {
             lappend units [mos_unit ${prefix}_b$index sg13_hv_pmos $pair_w $pair_l $vref $outb $tail up]
         }
     }
-    lappend units [mos_unit ${prefix}_dummy_r$row sg13_hv_pmos $pair_w $pair_l vddh vddh vddh up]
+    lappend units [dummy_unit ${prefix}_dummy_r$row $pair_w $pair_l vddh]
     return $units
 }
 
 # preamp tails
 set tail_units_list {}
 foreach prefix {main twin} {
-    for {set i 1} {$i <= $tail_units} {incr i} {
-        lappend tail_units_list [mos_unit ${prefix}_tail$i sg13_hv_pmos [expr {$tail_w / $tail_units}] $tail_l vbias tail_$prefix vddh up]
-    }
+    lappend tail_units_list [finger_unit ${prefix}_tail [expr {$tail_w / $tail_units}] $tail_l $tail_units vbias tail_$prefix vddh]
 }
 
 # cross-quads, main left and twin right
@@ -180,9 +257,8 @@ set quad_span [expr {($pair_units + 2) * $hv_pitch}]
 set quad_gap 1.6
 set main_x [expr {($slice_width - 2 * $quad_span - $quad_gap) / 2 + $hv_pitch / 2}]
 set twin_x [expr {$main_x + $quad_span + $quad_gap}]
-set tail_span [expr {$tail_units * $tail_pitch}]
-set main_tail_x [expr {$main_x - $hv_pitch / 2 + ($quad_span - $tail_span) / 2 + $tail_pitch / 2}]
-set twin_tail_x [expr {$twin_x - $hv_pitch / 2 + ($quad_span - $tail_span) / 2 + $tail_pitch / 2}]
+set main_tail_x [expr {$main_x - $hv_pitch / 2 + $quad_span / 2}]
+set twin_tail_x [expr {$twin_x - $hv_pitch / 2 + $quad_span / 2}]
 
 # load segments, interdigitated in a common-centroid order
 set load_nets {pre_m pre_p twin_m twin_p}
@@ -383,8 +459,11 @@ proc plan_channel {nets side order} {
 }
 
 set planned_rows {}
-proc plan_row {name placed {order {}}} {
+proc plan_row {name placed {order {}} {down_order {}} {down_extra {}}} {
     global planned_rows
+    if {$down_order eq {}} {
+        set down_order $order
+    }
     set up [plan_channel [channel_nets $placed up] above $order]
     set top_extent 0.0
     set bottom_extent 0.0
@@ -395,7 +474,7 @@ proc plan_row {name placed {order {}}} {
     }
     lassign [take [expr {$top_extent - $bottom_extent}]] top bottom
     set y_row [snap [expr {$top - $top_extent}]]
-    set down [plan_channel [channel_nets $placed down] below $order]
+    set down [plan_channel [concat [channel_nets $placed down] $down_extra] below $down_order]
     lappend planned_rows [list $name $placed $y_row $up $down]
     return [list $top $bottom]
 }
@@ -438,17 +517,19 @@ set hv_well_x2 [expr {$ring_x2 - $ring_width - 1.4}]
 take 0.3
 plan_tap vddh hvntap [expr {$hv_well_x1 + 0.7}] [expr {$hv_well_x2 - 0.7}] 0.6
 plan_row tail [concat \
-    [at_pitch [lrange $tail_units_list 0 [expr {$tail_units - 1}]] $main_tail_x $tail_pitch] \
-    [at_pitch [lrange $tail_units_list $tail_units end] $twin_tail_x $tail_pitch]] \
+    [at_pitch [lrange $tail_units_list 0 0] $main_tail_x 0] \
+    [at_pitch [lrange $tail_units_list 1 1] $twin_tail_x 0]] \
     {vbias vddh tail_main tail_twin}
 plan_row quad0 [concat \
     [at_pitch [quad_row main 0 vhold ref_main pre_m pre_p tail_main] $main_x $hv_pitch] \
     [at_pitch [quad_row twin 0 vhold ref_twin twin_m twin_p tail_twin] $twin_x $hv_pitch]] \
-    {vhold ref_main ref_twin vddh tail_main tail_twin pre_m pre_p twin_m twin_p}
+    {ref_main ref_twin vhold vddh} \
+    {vddh tail_main tail_twin pre_m pre_p vhold twin_p twin_m} vhold
 plan_row quad1 [concat \
     [at_pitch [quad_row main 1 vhold ref_main pre_m pre_p tail_main] $main_x $hv_pitch] \
     [at_pitch [quad_row twin 1 vhold ref_twin twin_m twin_p tail_twin] $twin_x $hv_pitch]] \
-    {ref_twin ref_main vhold vddh tail_twin tail_main pre_p pre_m twin_p twin_m}
+    {ref_twin ref_main vhold vddh} \
+    {vddh tail_twin tail_main pre_m pre_p vhold twin_p twin_m} vhold
 plan_tap vddh hvntap [expr {$hv_well_x1 + 0.7}] [expr {$hv_well_x2 - 0.7}] 0.6
 take 0.3
 set hv_well_bottom $cursor
@@ -467,21 +548,26 @@ set track_pitch $latch_track_pitch
 set lv_well_top $cursor
 take 0.3
 plan_tap vdd ntap 1.6 [expr {$slice_width - 1.6}] 0.6
-set latch_order {set nodep stbb reset nodem vdd vss d db pre_m pre_p}
+# Set and reset take turns nearest each row and sit on either side of the
+# nodep and nodem or d and db tracks, so that both carry the same wire load.
+set prow_up_order {set db d reset stbb pre_m pre_p}
+set prow_down_order {set nodep nodem reset vdd d db}
+set nrow_up_order {reset nodem nodep set vss d db}
+set nrow_down_order {reset d db set stbb}
 set cross_x [expr {$latch_x + [llength $sr_p] * $latch_pitch}]
 set rest_x [expr {$cross_x + [llength $sa_cross_p] * $latch_pitch}]
 set cross_center [expr {$cross_x + ([llength $sa_cross_p] - 1) * $latch_pitch / 2.0}]
 plan_row prow [concat \
     [at_pitch $sr_p $latch_x $latch_pitch] \
     [at_pitch $sa_cross_p $cross_x $latch_pitch] \
-    [packed [list {*}$sa_inputs $sa_tail_unit] $rest_x $lv_gap]] $latch_order
+    [packed [list {*}$sa_inputs $sa_tail_unit] $rest_x $lv_gap]] $prow_up_order $prow_down_order
 set lv_well_bottom [expr {[lindex $planned_rows end 2] + [lindex [device {*}[lindex $sa_tail_unit 1]] 1 1] - 0.3}]
 
 # NMOS row and the substrate tap
 plan_row nrow [concat \
     [at_pitch $sr_n $latch_x $latch_pitch] \
     [at_pitch $sa_cross_n $cross_x $latch_pitch] \
-    [at_pitch $sa_resets [expr {$rest_x + 0.4}] $latch_pitch]] $latch_order
+    [at_pitch $sa_resets [expr {$rest_x + 0.4}] $latch_pitch]] $nrow_up_order $nrow_down_order
 plan_tap vss ptap 1.6 [expr {$slice_width - 1.6}] 0.6
 take 1.0
 
@@ -562,6 +648,18 @@ foreach planned $planned_rows {
 }
 puts "placed $instance_count devices"
 
+# Run a vhold track beside pre_p and twin_p below each quad row, because the
+# vhold gates already couple to pre_m and twin_m inside the A units.
+foreach planned $planned_rows {
+    lassign $planned name placed y_row up down
+    if {[dict exists $down vhold]} {
+        set y [dict get $down vhold]
+        extend_track [list vhold $y] [expr {$slice_width / 2.0 - $compensation_main}]
+        extend_track [list vhold $y] [expr {$slice_width / 2.0 + $compensation_twin}]
+        dict set track_channels [list vhold $y] [list $name down]
+    }
+}
+
 # guard ring between the preamp and the latch
 proc ring {x1 y1 x2 y2 width} {
     set inset 0.12
@@ -632,6 +730,8 @@ foreach tap $taps {
 }
 set edge_ports {tlo thi}
 
+# The tap columns stay clear of pre_m and pre_p, and the vss column is placed
+# where set and reset extract equal capacitance.
 set column_hints [dict create \
     pre_m [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 - $column_pitch}] \
     pre_p [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
@@ -639,6 +739,12 @@ set column_hints [dict create \
     twin_p [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
     set [expr {$cross_x - $latch_pitch / 2.0}] \
     reset [expr {$rest_x - $latch_pitch / 2.0}] \
+    vhold [expr {$slice_width / 2.0}] \
+    ref_main 4.2 \
+    ref_twin [expr {$slice_width - 4.2}] \
+    vss 18.95 \
+    nodep 21.7 \
+    nodem 22.4 \
     vdd 2.4]
 
 set free_columns {}
@@ -748,6 +854,29 @@ foreach item $tap_columns {
     square via3 $x $y 0.1
     square via3 $x $strap_y 0.1
     rect metal4 [expr {$x - $column_width / 2.0}] [expr {min($y, $strap_y) - 0.15}] [expr {$x + $column_width / 2.0}] [expr {max($y, $strap_y) + 0.15}]
+}
+
+# Give the gate tracks of vhold and both taps one span in both quad rows, because
+# their lengths set the coupling from vhold to ref_main and ref_twin.
+foreach net {vhold ref_main ref_twin} {
+    set keys {}
+    set span {}
+    foreach key [dict keys $track_spans] {
+        lassign [dict get $track_channels $key] channel direction
+        if {[lindex $key 0] ne $net || ![string match quad* $channel] || $direction ne "up"} {
+            continue
+        }
+        lappend keys $key
+        lassign [dict get $track_spans $key] x1 x2
+        if {$span eq {}} {
+            set span [list $x1 $x2]
+        } else {
+            set span [list [expr {min($x1, [lindex $span 0])}] [expr {max($x2, [lindex $span 1])}]]
+        }
+    }
+    foreach key $keys {
+        dict set track_spans $key $span
+    }
 }
 
 # matched nets get tracks of equal span in every channel they share
