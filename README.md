@@ -29,44 +29,34 @@ Code n has its centre at 0.2 V + (n + 0.5) x 12.5 mV. Slice 0 sets transition 32
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the run of `bash .ci/run` on a clean clone, which ends SIGNOFF OPEN. Nothing is extracted yet, and the model, the conversion control logic and the layout do not exist yet.
+The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every figure below comes from the run of `bash .ci/run` on a clean clone of the commit that recorded them, RUN_NAME, which ends SIGNOFF OPEN. The model, the conversion control logic and the datasheet do not exist yet.
 
-| Row | Result | Limit | Run (all on the schematic) | State |
-|---|---|---|---|---|
-| staircase_typical | 0 of 64 centres wrong | 0 | `signoff run signoff/emeref.toml`, tt, 8 segments | met |
-| staircase_corners | 0 of 64 centres wrong at every corner | 0 | same run, tt, ss_cold, ss_hot, ff_hot | met |
-| staircase_mismatch | largest code error 1 | 1 | same run, tt, 4 samples of 8 segments | met |
-| power | 5.35 mW (both supplies and the ladder) | 8 mW | same run, tt | met |
-| offset_sigma | 3.24 mV at ff_hot, vref 0.2125 V (2.05 to 3.24 mV over 12 points) | 2.5 mV | same run, 30 samples at every corner and three taps | missed, pending |
-| offset_sigma_stretch | 3.24 mV | 2.0 mV | same run | missed (stretch) |
-| resolve | 2.28 ns at ss_cold, vddh 3.6 V | 4 ns | same run, every corner, vddh 3.0 and 3.6 V | met |
-| trip_history (own row) | 0.063 mV at ss_cold, vddh 3.0 V | 1 mV | same run, ss_cold and ss_hot, vddh 3.0 and 3.6 V | met |
-| dnl_3sigma, inl_3sigma, missing_codes, sndr, trip_agreement | not measured, the model is not built | | | pending |
-| logic and flow rows | not measured, the control logic is not written | | | pending |
+| Row | Result | Limit | Run | Netlist | State |
+|---|---|---|---|---|---|
+RESULT_ROWS
 
-The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of an earlier `signoff run signoff/emeref.toml` of the same circuit.
+The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of a sign-off run of the first cut, before the slice was drawn.
 
-| Cost | Measured | Aim |
-|---|---|---|
-| one staircase segment | 4.7 CPU minutes with four other runs on the machine, median 7.4 in the sign-off run with eight | 4 CPU minutes |
-| whole CI (`bash .ci/run` on a clean clone) | 59.5 and 64.7 minutes on 8 cores in two runs (445 and 485 CPU minutes) | 60 minutes |
+## Simulation time
 
-The segment is over its aim, and CI lies at its aim, once just under and once over. The 32 kit flip-flops that load d0 to d31 in the bench network hold as many transistors as the 32 slices, and a segment without them took 3.5 CPU minutes.
+CI_TEXT
 
-The figures of the sign-off run in CI are printed by `signoff run signoff/emeref.toml`, and the items that are not met yet are listed in `signoff/pending`.
+| Row or check | Runs | CPU minutes | Budget |
+|---|---|---|---|
+CPU_ROWS
 
 ## Getting started
 
-You need the tools of the chip machine image (xschem, ngspice with the IHP OSDI models, the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command builds the netlists and the Python environment and runs the eight segments of the staircase on transistors at the typical corner, which prints the codes of all 64 centres and the power. The second runs the tests of the Python decoder.
+You need the tools of the chip machine image (xschem, Magic, KLayout, ngspice with the IHP OSDI models, the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command builds the netlists, the slice layout and the Python environment, and runs the eight segments of the staircase on transistors at the typical corner, one segment a core. It prints a summary for each segment and then a table of all 64 centres with the code read and the held input's error in mV. On 8 cores it took 10.5 minutes (59 CPU minutes, with two other simulations on the machine), measured on the slice layout before its routing was made symmetric. The second runs the tests of the Python decoder and the centre table.
 
 ```
 make staircase
 make test
 ```
 
-One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep) are run this way, and their results are in the design notes.
+One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep, trippoint) are run this way, and their results are in the design notes. `make layout` draws the slice, and `signoff run signoff/slice.toml` signs it off alone.
 
-`bash .ci/run` installs the Python packages into `build/venv`, builds every netlist, runs the tests and the whole sign-off, and prints the pending list.
+`bash .ci/run` installs the Python packages into `build/venv`, builds every netlist and the slice layout, runs the tests and both sign-off configurations (`signoff/slice.toml`, then `signoff/emeref.toml`), and prints the pending list.
 
 ## Sign-off
 
@@ -77,10 +67,11 @@ The project needs the `signoff` command of the machine image. It runs every benc
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells (sampler, ladder, slice and its parts, bias, clockgen, steer) and the project's MOS symbols, which carry junction areas |
+| layout | Magic script of the slice and the step that adds the EXTBlock layer to its GDS |
 | spice | the converter, hand-written above the leaf cells |
 | benches | ngspice testbenches and the shared bench network |
-| emeref | Python measurement code (the staircase decoder) |
-| tests | decoder tests and their cases |
-| tools | generator of the ladder schematic |
-| signoff | sign-off configuration, locked limits and the pending list |
+| emeref | Python measurement code (the staircase decoder and the centre table) |
+| tests | tests and their cases, and the planted faults under tests/faults |
+| tools | generator of the ladder schematic, plots of the staircase and the layout |
+| signoff | sign-off configurations of the converter and the slice, locked limits and the pending list |
 | doc | design review and design notes |
