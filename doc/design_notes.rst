@@ -283,4 +283,39 @@ Probes of slice 0 at tt, one conversion after a conversion 12.5 mV above, show t
 
 A neutralising device was tried in a scratch copy: an hv PMOS of the pair's length with its gate on ref_main and its source and drain on stbb, which falls at the strobe, and a second one on vhold, so that both gates of the preamp see the same correction. With 0.5 um devices the swing of ref_main after the MSB strobe fell from +4.2 mV to -2.8 to +0.9 mV at 1.5 um, and the common part of the LSB-strobe kick on vhold went from +1.57 mV to -3.08 mV at 1.5 um and -7.55 mV at 3 um, so about 0.5 um cancels it. With 0.5 um devices the sweep stepping down became monotonic (1, 1, 0, 0, 0, 0, 0, 0, 0, trip point between 1.0 and 1.5 mV above the ideal tap), but stepping up it still read 0, 0, 0, 0, 1, 0, 0, 1, 1. A second cause remains, as the review found with 2 pF on ref_main. The neutralising devices are not in the design, because the second cause is not found and the latch's input units have since doubled, which doubles the kick that they must cancel.
 
-The bisection and the sweep over taps 1, 31, 32, 33 and 63, at tt and ss_cold, both directions, were started on the extracted slice and stopped for time after two of the twenty runs had used 14 CPU minutes each without finishing. They are not done.
+On the extracted slice of the final layout, at tt, tap 32 gave these results (``signoff sim signoff/emeref.toml trippoint --corner tt --at tap=32 --at approach=1,-1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Approach
+     - Bisection, trip point against the tap node
+     - Sweep, 0.5 mV a conversion from 2 mV below the bisection's trip point
+   * - from below
+     - -2.39 mV
+     - 0, 1, 0, 0, 1, 1, 1, 1, 0: four changes, not monotonic
+   * - from above
+     - +1.83 mV
+     - 1, 1, 1, 0, 0, 0, 0, 0, 0: one change, between +2.8 and +2.3 mV
+
+Both bisections miss the 0.9 mV budget, and the converter tends to decide the opposite of its previous MSB. A probe of slice 0 in the same converter, after a conversion 12.5 mV above T32 and with the input 1 mV above it, shows ref_main jumping by 7.0 mV within 0.2 ns of the MSB strobe, against 4.2 to 4.8 mV before the StrongARM's input units were doubled, while the preamp outputs rise by 120 mV in common mode. Their difference falls from 11.8 to 5.0 mV in the first 0.5 ns, and the decision is made from what is left. d0 dips by only 6 mV during the common-mode phase, so the select lines do not move before the decision. The kick on ref_main is therefore still the first suspect, and the neutralising devices, sized again for the larger input units, are the next step. The other taps (1, 31, 33 and 63) and ss_cold were not run, because one run of this bench costs about 15 CPU minutes on the extracted slice.
+
+Bench time
+----------
+
+The plan gives each bench a CPU budget so that the whole sign-off fits 240 CPU minutes. The changes below were each compared against the previous deck on the same figures, on the schematic at tt unless a corner is named. This ngspice build prints no CPU time, so CPU time was read from the process (``/usr/bin/time`` or /proc), with the number of runs on the machine given, because the load changes it by up to a factor of two.
+
+Output loads
+   Each of d0 to d31 drives one kit inverter (sg13g2_inv_1) in place of the kit flip-flop. Its input pin is 2.87 fF against the flip-flop's 1.42 fF in the kit's typical Liberty, so it is a heavier load of the same kind, with 2 transistors instead of 32.
+
+Solver
+   Every transient deck of the converter and the slice uses ``.option klu``. No deck runs ``.noise``, which KLU breaks.
+
+Staircase step
+   Segment 4 at tt against a 20 ps maximum step (18.0 CPU minutes, 4 to 14 runs on the machine): a 1 ns step reads the same codes, moves the held input by at most 0.128 mV and power by 0.002 mW, and costs 2.3 to 3.0 CPU minutes. A 2 ns step moved the held input by 0.42 mV at centre 22 over all eight segments, and 4 ns and reltol=2e-3 moved it by 0.21 mV, so the staircase keeps 1 ns. On the extracted slice a segment costs 5.8 CPU minutes with one other run on the machine (4.6 for the schematic in the same conditions) and 7.4 with nine.
+
+Offset search
+   The strobe comes 0.3 ns into the run, the run stops at 4 ns with a 100 ps maximum step, and each step sets the input with ``alter``, so the circuit is not parsed again. The search keeps 10 steps over +/-25 mV. On three samples each at tt, ss_cold, ss_hot and ff_hot the figures equal the old deck's or differ by one bisection step (0.049 mV), and a run costs 0.04 to 0.05 CPU minutes instead of 0.16 to 0.18 (0.10 on the extracted slice with four runs on the machine).
+
+Trip-history search
+   The bench starts in hold with the preset level on vhold, tracks the test level for 30 ns and stops at 73 ns. The first search takes 6 steps over +/-2 mV and the second 5 steps over +/-1 mV around the first. At the default reltol a 1 ns step put the trip points up to 0.3 mV away from a 20 ps step (0.219 mV of shift at ss_hot with vddh 3.6 V against 0.031 mV), because the trip points are resolved to tens of microvolts. With reltol=1e-4, as in the other slice benches, 200 ps, 1 ns and 5 ns give the trip points of the 20 ps run within one bisection step. A run costs 2.5 to 2.9 CPU minutes, over its 0.5-minute budget, because three clock edges through the clock generator set the cost. Presetting d with an initial condition instead of a real conversion would halve it, but would no longer test the latch's history, so it was not done.

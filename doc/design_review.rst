@@ -56,17 +56,17 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - CI time is over the limit as planned. At a 20 ps maximum step a staircase segment costs about 11.6 CPU minutes.
      - serious
      - A maximum step chosen by a convergence run, a CPU table from counted runs, the offset bisection inside one run.
-     - The staircase runs at a 1 ns maximum step, which gives the same codes as 20 ps on segment 4 at tt. A segment costs 4.7 to 7.4 CPU minutes, over the 4-minute aim, and CI on a clean clone took 59.5 and 64.7 minutes on 8 cores in two runs against 60 minutes, both recorded in the README
+     - The staircase runs at a 1 ns maximum step, which gives the same codes as 20 ps on segment 4 at tt (held input within 0.128 mV). The CPU time of CI is in row 14.
    * - 10
      - End-point INL, not the offset row, limits comparator offset. Transitions 2 and 62 carry the square root of two times the offset, so 2.5 mV gives a three-sigma INL of 0.84 LSB.
      - serious
      - Offset sigma at most 1.7 mV at the worst corner, systematic shift of LSB transitions at most 0.07 LSB. The 2.5 mV of the offset row stands.
-     - Offset row over 30 samples: 2.05 to 3.24 mV, worst at ff_hot and vref 0.2125 V, so both the 1.7 mV design target and the 2.5 mV row are missed. The input pair's length mismatch dominates, see the design notes. The model is not built yet.
+     - First cut, schematic: 2.05 to 3.24 mV. Second cut, extracted slice: see row 12. The 1.7 mV design target is still missed at ff_hot, so end-point INL stays at risk. The model is not built yet.
    * - 11
      - The LSB strobe kicks the held node through the drain overlap of 31 input devices, a step of 1.4 to 4.7 mV.
      - moderate
      - Measure the step in the converter and give it to the model. Reduce it by a cascode or neutralisation within the 0.07 LSB budget.
-     - Kick bench at tt: 0.26 to 0.53 mV at the MSB strobe, 0.31 to 0.53 mV across the tap swap (twin pair in place, 0.5 mV budget missed by 0.03 mV in one of four conversions) and 1.6 to 5.1 mV at the LSB strobe. The LSB strobe kick is not reduced yet and is listed for the model.
+     - Kick bench at tt on the first cut's schematic: 0.26 to 0.53 mV at the MSB strobe, 0.31 to 0.53 mV across the tap swap and 1.6 to 5.1 mV at the LSB strobe. On the extracted slice of the second cut: 0.79, 0.73 and 3.67 mV at worst. The first extracted layout stepped vhold by 4.3 mV at the swap, because vhold coupled 3.47 fF to ref_main and 1.82 fF to ref_twin, and mirrored routing brought both to 2.95 fF. The swap step is still over its 0.5 mV budget, and the LSB strobe kick is not reduced yet. Both are on the pending list.
    * - R1
      - At ss_hot the latches are reset just after the LSB decision time at 6.25 mV. For T20 + 3 mV after a code-19 input, slice 20 needs 0.7 more regeneration time constants, is reset first, and keeps its old bit, so a transition moves with history by nearly 0.5 LSB.
      - serious
