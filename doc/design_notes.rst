@@ -238,6 +238,42 @@ The sizes of the StrongARM came from a bench of the latch alone, run from a scra
 
 Whole-slice runs of the offset bench at ff_hot and vref 0.2125 V, 30 samples on the schematic, carry about 13 % of statistical spread, which made several single comparisons misleading. They gave 1.85 mV with only the preamp pair split (the latch as in the first cut), 2.24 to 2.59 mV with the latch pairs split as well, and 1.60 mV (20 samples) with mismatch in the preamp pair alone. The bench of the latch alone settled the question, because it runs 60 samples in two minutes.
 
+On the extracted slice, in the clean-clone CI run of commit d6d57e3 (``signoff run signoff/emeref.toml``, 30 samples each), the offset sigma meets the 2.5 mV row and the 2.0 mV stretch row at every point. It misses the 1.7 mV that end-point INL needs at ff_hot and at tt with vref 0.9875 V, so the third attempt, and the model's INL row, still depend on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref 0.2125 V
+     - vref 0.6 V
+     - vref 0.9875 V
+   * - tt
+     - 1.61 mV
+     - 1.63 mV
+     - 1.71 mV
+   * - ss_cold
+     - 1.51 mV
+     - 1.54 mV
+     - 1.54 mV
+   * - ss_hot
+     - 1.59 mV
+     - 1.59 mV
+     - 1.68 mV
+   * - ss_hot, vddh 3.0 V
+     - 1.59 mV
+     -
+     -
+   * - ff_hot
+     - 1.80 mV
+     - 1.85 mV
+     - 1.97 mV
+   * - ff_hot, vddh 3.0 V
+     - 1.88 mV
+     -
+     -
+
+The mean offset lies within 0.83 mV of zero at every point. Before the routing of the slice was made symmetric, the same rows on the extracted slice gave 1.47 to 2.28 mV with means of -0.7 to -2.8 mV, from the 4.4 fF more on reset than on set and from the unequal coupling of vhold to the two preamp halves.
+
 Drawn slice
 -----------
 
@@ -271,6 +307,15 @@ No decision at ff_hot with vddh 3.0 V
 
 Resolve bench blind to a missing decision
    When the latch never decided, ngspice stopped on a vector that did not exist instead of printing 25 ns, so the planted select-line fault was not caught. The deck now sets the decision time to zero before the measure, so a missing decision prints 25 ns.
+
+Rows missed on the extracted slice
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+staircase_mismatch
+   Two of the 32 mismatch runs at tt (segment 2 sample 4, segment 3 sample 1) stop with 'timestep too small' at node vrefp near the first hold edge, at 29.6 ns. The other 30 read every code right. The staircase's integration settings were proven by the 20 ps convergence run on the schematic only, so the next step is the same proof on the extracted slice, and Gear integration with reltol=1e-4, which is known to help with this error on the PDK's models.
+
+trip_history
+   At ss_cold with vddh 3.6 V, d20 read the same value at every step of the first search, whose window was narrowed to +/-2 mV around the tap to save time, so the guard printed 1000 mV. The other three points gave 0.031 to 0.093 mV. The window must be wide enough for the extracted slice's systematic offset at that corner and still cost little.
 
 Converter trip points
 ---------------------

@@ -76,22 +76,22 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The offset comes from how the PDK draws length. Each instance gets one length draw of 3 nm (hv) whatever its fingers, so the 4-finger 44/0.5 um pair carried about 1.8 mV of the preamp's 2.25 mV at ff_hot, and a 1 um pair would cost gain, load voltage and hold-node capacitance.
      - serious
      - Every matched pair netlisted as the unit devices that its common-centroid layout places, kept separate in the extracted slice. The rest taken from the latch share.
-     - Preamp pairs in 8 units a side, StrongARM pairs in 2 units a side, cross-coupled NMOS lengthened to 0.26 um, which took the latch alone from 8.1 to 5.7 mV at ff_hot. Offset row on the extracted slice: RESULT_OFFSET. See the design notes, "Second cut of the slice".
+     - Preamp pairs in 8 units a side, StrongARM pairs in 2 units a side, cross-coupled NMOS lengthened to 0.26 um, which took the latch alone from 8.1 to 5.7 mV at ff_hot. Offset row on the extracted slice in the clean-clone CI run of commit d6d57e3: 1.51 to 1.97 mV over the 12 points (worst at ff_hot, vref 0.9875 V), so the 2.5 mV row and the 2.0 mV stretch row are met, and the 1.7 mV design target is still missed at ff_hot. See the design notes, "Second cut of the slice".
    * - 13
      - Nothing measured how the LSB-strobe kick on vhold moves the LSB transitions against transition 32.
      - serious
      - Converter trip-point bench at taps 1, 31, 32, 33 and 63 at tt and ss_cold, both directions, then a cascode or neutralisation.
-     - ``benches/trippoint.sp`` is built (bisection with a preset conversion on the approach side, then a stepped sweep that counts decision changes). A neutralising device of 0.5 um on both preamp gates cancelled the common part of the LSB-strobe kick (+1.57 mV without it) in a scratch copy, and is not in the design yet. RESULT_TRIP
+     - ``benches/trippoint.sp`` is built (bisection with a preset conversion on the approach side, then a stepped sweep that counts decision changes). A neutralising device of 0.5 um on both preamp gates cancelled the common part of the LSB-strobe kick (+1.57 mV without it) in a scratch copy, and is not in the design yet. On the extracted slice at tt, tap 32 trips at -2.39 mV from below and +1.83 mV from above, and the sweep from below is not monotonic, so the 0.9 mV budget is missed. Taps 1, 31, 33 and 63 and ss_cold were not run.
    * - 14
      - CI ran at three times its aim, and nothing bounded what was still to come.
      - serious
      - 240 CPU minutes for the whole sign-off, with a budget by bench.
-     - Inverter loads, KLU, a shorter offset search (0.04 to 0.05 CPU minutes a run) and a shorter history search. RESULT_CI
+     - Inverter loads, KLU, a shorter offset search (0.04 to 0.05 CPU minutes a run on the schematic) and a shorter history search. With the extracted slice in every converter bench, the clean-clone CI run of commit d6d57e3 took 67 minutes on 8 cores and 474 CPU minutes, against 30 minutes and 240 CPU minutes. The CPU table by row is in the README. Missed, and on the pending list.
    * - 15
      - The offset row never ran at the lowest-gain supply, 125 C with vddh at 3.0 V.
      - moderate
      - The project's own row offset_sigma_low_vddh at ss_hot and ff_hot with vddh 3.0 V.
-     - RESULT_LOWVDDH
+     - Row offset_sigma_low_vddh on the extracted slice, same CI run: 1.59 mV at ss_hot and 1.88 mV at ff_hot, met.
    * - 16
      - The offset and history bisections passed a dead comparator.
      - moderate
