@@ -236,9 +236,9 @@ The kit draws the length and width of a MOS device once per instance, with an ab
 
 The sizes of the StrongARM came from a bench of the latch alone, run from a scratch copy that is not committed, driven from DC sources at the preamp's output common mode of 0.44 V, with its offset found by bisection over 60 fixed-seed samples at ff_hot. With the preamp pair already split into units and the latch pairs split as in the table but with the NMOS pair at 1/0.13 um, the latch alone had 8.1 mV of offset. Turning off the mismatch of every group but one (the PDK's mm_ok instance parameter) split it into 3.7 mV from the input pair, 4.4 mV from the cross-coupled PMOS, 6.7 mV from the cross-coupled NMOS and 1.7 mV from the tail and reset switches. The NMOS pair at 1/0.13 um dominated, through the threshold roll-off at the shortest length. At 2 units of 1/0.26 um a side the latch alone fell to 5.7 mV, and because that pair now turns on later, the latch decided a 0.5 mV input in 1.84 ns at ss_cold instead of 2.17 ns. Longer cross-coupled PMOS units (2/0.26 or 1/0.26 um) did not help (6.5 and 6.2 mV). The input units were then widened from 1.5 to 3 um for the decision time of the drawn slice (see below), which also brought the latch alone to 5.2 mV.
 
-Whole-slice runs of the offset bench at ff_hot and vref 0.2125 V, 30 samples on the schematic, carry about 13 % of statistical spread, which made several single comparisons misleading. They gave 1.85 mV with only the preamp pair split (the latch as in the first cut), 2.24 to 2.59 mV with the latch pairs split as well, and 1.60 mV (20 samples) with mismatch in the preamp pair alone. The bench of the latch alone settled the question, because it runs 60 samples in two minutes.
+Whole-slice runs of the offset bench at ff_hot and vref 0.2125 V, 30 samples on the schematic, carry about 13 % of statistical spread, which made several single comparisons misleading. They gave 1.85 mV with only the preamp pair split (the latch as in the first cut), 2.24 to 2.59 mV with the latch pairs split as well, and 1.76 mV (20 samples) with mismatch in the preamp pair alone. The bench of the latch alone settled the question, because it runs 60 samples in two minutes.
 
-On the extracted slice, in the clean-clone CI run of commit d6d57e3 (``signoff run signoff/emeref.toml``, 30 samples each), the offset sigma meets the 2.5 mV row and the 2.0 mV stretch row at every point. It misses the 1.7 mV that end-point INL needs at ff_hot and at tt with vref 0.9875 V, so the third attempt, and the model's INL row, still depend on it.
+On the extracted slice, in the clean-clone CI run of commit d6d57e3 (``signoff run signoff/emeref.toml``, 30 samples each), the offset sigma meets the 2.5 mV row and the 2.0 mV stretch row at every point. It misses the 1.7 mV that end-point INL needs at ff_hot and at tt with vref 0.9875 V, so end-point INL stays at risk until the model measures it.
 
 .. list-table::
    :header-rows: 1
