@@ -29,7 +29,7 @@ Code n has its centre at 0.2 V + (n + 0.5) x 12.5 mV. Slice 0 sets transition 32
 
 ## Results
 
-The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d6d57e3, with the figures of `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml`. That run ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the converter, because two rows that had been met on the schematic (staircase_mismatch and trip_history) failed on the extracted slice and were not yet on the pending list. They are listed now, with the reasons below. The model, the conversion control logic and the datasheet do not exist yet.
+The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d6d57e3, with the figures of `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml`. That run ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the converter, because two rows that had been met on the schematic (staircase_mismatch and trip_history) failed on the extracted slice and were not yet on the pending list. They are listed now, with the reasons below. A second clean-clone run, of commit e4dfe91, which adds those two rows to the pending list, exited 0 in 60 minutes (456 CPU minutes) and ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the converter. The model, the conversion control logic and the datasheet do not exist yet.
 
 | Row | Result | Limit | Run | Netlist | State |
 |---|---|---|---|---|---|
