@@ -23,6 +23,8 @@ cl_msbb stb_msbb 0 8f
 cl_trk trk 0 30f
 cl_trkb trkb 0 30f
 
+.option klu
+
 .save v(clk) v(trk) v(trkb) v(stb_msb) v(stb_msbb) v(stb_lsb) v(stb_lsbb) v(half) i(vdd)
 
 .control

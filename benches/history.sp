@@ -57,15 +57,17 @@ set tapv = "$&tap"
 set dead = 0
 
 * bisect the trip point after a preset decision 20 mV below, then 20 mV above tap 20
+* The first search spans 4 mV either side of the tap, which holds the systematic shift of the
+* held input (up to 2.5 mV at ss_cold) with the slice's own offset. Its 7 steps end within 63 uV.
 * The second search spans 1 mV either side of the first trip point, so a shift that reaches
 * the 1 mV limit ends it on an edge and fails.
 foreach preset -1 1
   if $preset < 0
-    let edge = $tapv - 0.002
+    let edge = $tapv - 0.004
     set lo = "$&edge"
-    let edge = $tapv + 0.002
+    let edge = $tapv + 0.004
     set hi = "$&edge"
-    set steps = ( 1 2 3 4 5 6 )
+    set steps = ( 1 2 3 4 5 6 7 )
   else
     let edge = $first - 0.001
     set lo = "$&edge"

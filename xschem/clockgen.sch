@@ -28,11 +28,11 @@ C {lab_pin.sym} -40 250 0 1 {name=l_xd1[11:0]_A lab=ckd1_n[10:0],ck}
 C {lab_pin.sym} 40 250 0 0 {name=l_xd1[11:0]_X lab=ckd1,ckd1_n[10:0]}
 T {d1: 12 delay cells, so that d1 stays above three preamp time constants at ff_hot.
 Change d1 by the width of this array and its bus labels.} -60 320 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 450 0 0 {name=xd2[7:0] VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 450 0 1 {name=l_xd2[7:0]_A lab=ckd2_n[6:0],ck}
-C {lab_pin.sym} 40 450 0 0 {name=l_xd2[7:0]_X lab=ckd2,ckd2_n[6:0]}
-T {d2: 8 delay cells, set by the LSB decision time at ss_hot.
-Change d2 by the width of this array and its bus labels.} -60 520 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 450 0 0 {name=xd2[9:0] VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -40 450 0 1 {name=l_xd2[9:0]_A lab=ckd2_n[8:0],ck}
+C {lab_pin.sym} 40 450 0 0 {name=l_xd2[9:0]_X lab=ckd2,ckd2_n[8:0]}
+T {d2: 10 delay cells. The slowest LSB decision at 0.5 mV is at ss_cold with vddh 3.6 V on the
+extracted slice (4.15 ns), where 8 cells gave 4.21 ns. Change d2 by the width of this array and its bus labels.} -60 520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 250 450 0 0 {name=xd2n VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 210 450 0 1 {name=l_xd2n_A lab=ckd2}
 C {lab_pin.sym} 290 450 0 0 {name=l_xd2n_Y lab=ckd2n}
