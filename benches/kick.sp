@@ -32,7 +32,8 @@ vin_supply vin_source 0 pwl(
 * four conversions after the warm-up
 .tran 20p 262n 0 200p
 
-.option klu
+* Steps of a tenth of a millivolt need reltol=1e-4, as in the trip-point bench
+.option klu reltol=1e-4
 
 .control
 set num_threads=1
@@ -44,6 +45,8 @@ set msb_worst = 0
 set lsb_worst = 0
 
 * step of vhold across each event of conversions 1 to 4
+* The swap figure is the held input before the LSB strobe against its value before the MSB strobe,
+* because slice 0's own decision kicks vhold after the MSB strobe and that kick decays before the swap ends.
 foreach k 1 2 3 4
   let after_fall = 30n + $k * 50n
   meas tran t_msb when v(xdut.stb_msb)=half rise=1 td=$&after_fall
@@ -58,9 +61,10 @@ foreach k 1 2 3 4
   let at = t_lsb + 2n
   meas tran v_end find v(xdut.vhold) at=$&at
   let step_msb = abs(v_sel - v_msb) * 1000
-  let step_swap = abs(v_lsb - v_sel) * 1000
+  let step_swap = abs(v_lsb - v_msb) * 1000
   let step_lsb = abs(v_end - v_lsb) * 1000
-  echo "conversion $k: MSB strobe $&step_msb mV, tap swap $&step_swap mV, LSB strobe $&step_lsb mV"
+  let recovery = abs(v_lsb - v_sel) * 1000
+  echo "conversion $k: MSB strobe $&step_msb mV, hold to LSB strobe $&step_swap mV, LSB strobe $&step_lsb mV, recovery after the MSB decision $&recovery mV"
   if step_msb > $msb_worst
     set msb_worst = "$&step_msb"
   end

@@ -6,6 +6,7 @@ emeref trip point at one tap, converter bisection and stepped sweep
 .param tap=32
 .param approach=1
 .param center_mv=1000
+.param sweep_step=0.5m
 .param step_max=1n
 .param lsb=12.5m
 .param vtap_ideal={0.2+tap*lsb}
@@ -38,10 +39,14 @@ vin_supply vin_source 0 pwl(
 + {clock_delay+8*clock_period+5n} {v8} {clock_delay+8*clock_period+6n} {v9}
 + )
 
-.option klu
+* The decision of slice 0 within 1 mV of its tap needs reltol=1e-4. Against a 20 ps step at
+* reltol=1e-4, the default reltol with a 1 ns step put the MSB strobe 0.26 ns late and the held
+* input 0.12 mV off before the strobe; reltol=1e-4 with a 1 ns step kept both within 2 ps and 2 uV.
+.option klu reltol=1e-4
 .csparam tap={tap}
 .csparam approach={approach}
 .csparam center_mv={center_mv}
+.csparam sweep_step={sweep_step}
 .csparam vtap_ideal={vtap_ideal}
 .csparam lsb={lsb}
 .csparam clock_delay={clock_delay}
@@ -71,6 +76,7 @@ set t_read = "$&read_at"
 set approach = "$&approach"
 set lsb = "$&lsb"
 set step_max = "$&step_max"
+set sweep_step = "$&sweep_step"
 let edge = vtap_ideal - 12.5m
 set lo = "$&edge"
 set low_edge = "$&edge"
@@ -132,17 +138,18 @@ echo "trip_mv = $&trip_mv"
 
 end
 
-* sweep across the trip point in the approach direction, 0.5 mV a conversion
+* sweep across the trip point in the approach direction, 0.5 mV a conversion unless set
 foreach j 0 1 2 3 4 5 6 7 8 9
-  let level = $trip + $approach * ($j - 5) * 0.5m
+  let level = $trip + $approach * ($j - 5) * $sweep_step
   alterparam v$j = $&level
 end
 reset
-save v($out) v(vdd)
+save v($out) v(vdd) v($tapnode)
 tran 20p $t_long 0 $step_max
 let half = v(vdd)[0] / 2
 set changes = 0
 set previous = -1
+set first_change = 0
 foreach j 1 2 3 4 5 6 7 8 9
   let at = $t_read + ($j - 1) * $period
   meas tran dread find v($out) at=$&at
@@ -153,9 +160,12 @@ foreach j 1 2 3 4 5 6 7 8 9
   if ($previous >= 0) & ($bit <> $previous)
     let count = $changes + 1
     set changes = "$&count"
+    if $first_change = 0
+      set first_change = $j
+    end
   end
   set previous = "$bit"
-  let level = $trip + $approach * ($j - 5) * 0.5m
+  let level = $trip + $approach * ($j - 5) * $sweep_step
   echo "sweep $j: vin $&level V reads $bit"
 end
 let monotonic = 0
@@ -164,6 +174,15 @@ if $changes = 1
 end
 echo "sweep_changes = $changes"
 echo "monotonic = $&monotonic"
+
+* trip point of the sweep, half a step before its first change, against the tap node
+meas tran vtap_sweep find v($tapnode) at=$t_read
+let sweep_trip_mv = ($trip + $approach * ($first_change - 5.5) * $sweep_step - vtap_sweep) * 1000
+if $first_change = 0
+  echo "sweep read one value only"
+  let sweep_trip_mv = 1000
+end
+echo "sweep_trip_mv = $&sweep_trip_mv"
 .endc
 
 .end
