@@ -308,11 +308,11 @@ No decision at ff_hot with vddh 3.0 V
 Resolve bench blind to a missing decision
    When the latch never decided, ngspice stopped on a vector that did not exist instead of printing 25 ns, so the planted select-line fault was not caught. The deck now sets the decision time to zero before the measure, so a missing decision prints 25 ns.
 
-Rows missed on the extracted slice
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+Rows missed on the extracted slice, and their fixes
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 staircase_mismatch
-   Two of the 32 mismatch runs at tt (segment 2 sample 4, segment 3 sample 1) stop with 'timestep too small' at node vrefp near the first hold edge, at 29.6 ns. The other 30 read every code right. The staircase's integration settings were proven by the 20 ps convergence run on the schematic only, so the next step is the same proof on the extracted slice, and Gear integration with reltol=1e-4, which is known to help with this error on the PDK's models.
+   Two of the 32 mismatch runs at tt stopped with 'timestep too small'. Sample 4 of segment 2 stopped at 29.6 ns: the operating point leaves every SR latch metastable (the singular-matrix warning and gmin stepping at the start of every run), and with 1 ns steps the trapezoidal rule turned their regeneration into a step-to-step alternation that roughly doubled each step. Sample 1 of segment 3 stopped at 158 ns, after a rising clock edge, with the trapezoidal rule ringing on clk and the latch outputs. The staircase now starts every SR latch with d low from a ``.nodeset`` and integrates with Gear. Both runs then read every code right (largest code error 0, held input within 0.27 mV of its centre). Against a 20 ps trapezoidal run of segment 4 on the extracted slice, Gear at 1 ns keeps the codes, the held input within 0.07 mV at tt and ss_cold and power within 0.001 mW, where the trapezoidal rule at 1 ns moved the held input by 0.13 mV. Gear costs about 30 % more, 8.8 to 9.3 CPU minutes a segment at tt with eight or nine runs on the machine. The acquisition bench got the same two changes and has not been run with them.
 
 trip_history
    At ss_cold with vddh 3.6 V the guard printed 1000 mV. With the first search widened to +/-6 mV, the same run found the trip point at +1.95 mV after a preset decision below and below +0.98 mV after a preset decision above, so the shift itself passed the 1 mV limit. The decision bench on the extracted slice gave the cause: at 0.5 mV of overdrive the latch flips d in 4.15 ns at ss_cold with vddh 3.6 V (3.18 ns on the schematic), against a reset 4.21 ns after the rising edge. Near its trip point the latch was reset before it decided, so d kept the previous value. Ten delay cells in d2 instead of eight give 5.06 ns at ss_cold and 6.19 ns at ss_hot (``signoff sim signoff/emeref.toml clockgen``), and the same history run gave a shift of 0.0315 mV with the trip point at -0.45 mV. The first search now spans +/-4 mV in 7 steps. The shortest track at ss_hot with a 45 % clock falls by 1.1 ns to about 16.1 ns. A copy of the sampler bench with a 16 ns track, run at ss_cold and ss_hot with vin at 0.45, 0.6 and 0.63 V and not committed, left at most 0.149 LSB of a one-code step (ss_cold, 0.6 V), against 0.2 LSB.
@@ -326,9 +326,9 @@ Converter trip points
 ``benches/trippoint.sp`` finds the DC input at which the whole converter, in the bench network, changes its decision at one tap. The MSB is forced in test mode for the LSB taps, and slice 0 decides at tap 32. It runs in one of two ways:
 
 - A bisection, in which each step is a conversion one LSB on the approach side of the test level, followed by the test conversion, so that the previous state of the latches and the select lines comes from below (approach 1) or from above (approach -1). Eight steps cover a window of +/-12.5 mV around the tap. A search that reads one value only, or ends on an edge of its window, prints 1000 mV. A stepped sweep follows.
-- With ``center_mv`` set, the bisection is skipped and only the stepped sweep runs: one warm-up conversion 2.5 mV on the approach side, then nine conversions 0.5 mV apart from 2 mV before the centre to 2 mV past it, in the approach direction. The deck counts how often the decision changes, which must be exactly once, and prints the trip point (half a step before the first change) against the tap node as ``sweep_trip_mv``. A sweep that never changes prints 1000 mV.
+- With ``center_mv`` set, the bisection is skipped and only the stepped sweep runs: one warm-up conversion five steps on the approach side, then nine conversions one step apart from four steps before the centre to four steps past it, in the approach direction. A step is 0.5 mV unless ``sweep_step`` sets it. The deck counts how often the decision changes, which must be exactly once, and prints the trip point (half a step before the first change) against the tap node as ``sweep_trip_mv``. A sweep that never changes prints 1000 mV.
 
-The deck runs with reltol=1e-4. The sweep mode costs about 20 CPU minutes a run with five runs on the machine, and the bisection with its sweep would cost about 50, so the figures below come from the sweep mode.
+The deck runs with reltol=1e-4. The sweep mode took 16 to 22 minutes a run with eight to eleven runs on the machine, and the bisection with its sweep would take about three times as long, so the figures below come from the sweep mode.
 
 Integration tolerance
 ^^^^^^^^^^^^^^^^^^^^^
@@ -357,16 +357,48 @@ The cause was the integration tolerance, not the circuit. A probe deck of slice 
      - -0.411 mV
      - -5.95 mV
 
-At the default reltol the delay lines of the clock generator drift by a quarter of a nanosecond, and the held input by a tenth of a millivolt, which is enough to change a decision made within a millivolt of the tap. With reltol=1e-4 the same probe read d0 = 0 at T32 with the eight-cell and with the ten-cell d2, and at T32 - 1.5 mV with the eight-cell d2, where the bisection at the default reltol, with the eight-cell d2, had read 1 at T32 and at T32 - 1.56 mV. The kick on ref_main is real, but it is the same at every conversion, and it shifts slice 0's trip point by less than the sweep resolves.
+At the default reltol the delay lines of the clock generator drift by a quarter of a nanosecond, and the held input by a tenth of a millivolt, which is enough to change a decision made within a millivolt of the tap. With reltol=1e-4 the same probe read d0 = 0 at T32 with the eight-cell and with the ten-cell d2, and at T32 - 1.5 mV with the eight-cell d2, where the bisection at the default reltol, with the eight-cell d2, had read 1 at T32 and at T32 - 1.56 mV. The kick on ref_main is real, but it is the same at every conversion, and slice 0's trip point lies within 0.27 mV of T32 in both directions (below).
 
 Trip points
 ^^^^^^^^^^^
 
-On the extracted slice, with the ten-cell d2, ``signoff sim signoff/emeref.toml trippoint --corner CORNER --at tap=1,31,32,33,63 --at approach=1,-1 --at center_mv=0`` gave these trip points against the tap node. Each is the middle of the 0.5 mV step in which the decision changed, so it is known to +/-0.25 mV.
+On the extracted slice, with the ten-cell d2, ``signoff sim signoff/emeref.toml trippoint --corner CORNER --at tap=1,31,32,33,63 --at approach=1,-1 --at center_mv=0`` gave these trip points against the tap node. Each is the middle of the 0.5 mV step in which the decision changed, so it is known to +/-0.25 mV. A run took 16 to 22 minutes with eight to eleven runs on the machine.
 
-TRIP_TABLE
+.. list-table::
+   :header-rows: 1
 
-Every sweep changed its decision exactly once, so every transition is monotonic in both directions. The difference between the two directions, at most TRIP_HYST mV, matches the track residue of the step from the previous conversion: in the reference probe above, vhold lay 0.29 mV below vin at T32 after a conversion 12.5 mV below. The LSB-strobe kick steps vhold by up to 3.7 mV at tt (kick bench), and taps 1 and 31 (nearly all other LSB slices deciding 0, or 1) bound its effect on a transition. Both lie within 0.5 mV of their taps, so no cascode or neutralisation was added.
+   * - Tap
+     - tt, stepping up
+     - tt, stepping down
+     - ss_cold, stepping up
+     - ss_cold, stepping down
+   * - 1
+     - -0.36 mV
+     - +0.14 mV
+     - -0.82 mV (-0.67 mV in 0.1 mV steps)
+     - -0.81 mV (-0.57 mV in 0.1 mV steps)
+   * - 31
+     - +0.19 mV
+     - +0.22 mV
+     - +0.13 mV
+     - +0.17 mV
+   * - 32 (slice 0)
+     - -0.24 mV
+     - +0.26 mV
+     - +0.27 mV
+     - +0.27 mV
+   * - 33
+     - +0.18 mV
+     - +0.21 mV
+     - +0.11 mV
+     - +0.15 mV
+   * - 63
+     - +0.35 mV
+     - +0.35 mV
+     - -0.20 mV
+     - -0.19 mV
+
+Tap 1 at ss_cold lay near the edge of the budget within the sweep's resolution, so it was swept again in 0.1 mV steps from 0.65 mV below to 0.15 mV above the ideal tap (``--at center_mv=-0.25 --at sweep_step=0.1m``), which puts it at -0.67 mV stepping up and -0.57 mV stepping down, +/-0.05 mV. Every sweep changed its decision exactly once, so every transition is monotonic in both directions, and every trip point lies within 0.9 mV of its tap node. The two directions differ by at most one step of the sweep. Against their tap nodes, most transitions sit lower at ss_cold than at tt, tap 1 lowest. The LSB-strobe kick steps vhold by up to 3.67 mV at tt (kick bench), and taps 1 and 31, where nearly all other LSB slices decide 0 or 1, bound its effect on a transition. Both lie within 0.9 mV of their taps, so no cascode or neutralisation was added.
 
 Crossed corners
 ---------------
@@ -450,10 +482,10 @@ Solver
    Every transient deck of the converter and the slice uses ``.option klu``. No deck runs ``.noise``, which KLU breaks.
 
 Staircase step
-   Segment 4 at tt against a 20 ps maximum step (18.0 CPU minutes, 4 to 14 runs on the machine): a 1 ns step reads the same codes, moves the held input by at most 0.128 mV and power by 0.002 mW, and costs 2.3 to 3.0 CPU minutes. A 2 ns step moved the held input by 0.42 mV at centre 22 over all eight segments, and 4 ns and reltol=2e-3 moved it by 0.21 mV, so the staircase keeps 1 ns. On the extracted slice a segment costs 5.8 CPU minutes with one other run on the machine (4.6 for the schematic in the same conditions) and 7.4 with nine.
+   Segment 4 at tt against a 20 ps maximum step (18.0 CPU minutes, 4 to 14 runs on the machine): a 1 ns step reads the same codes, moves the held input by at most 0.128 mV and power by 0.002 mW, and costs 2.3 to 3.0 CPU minutes. A 2 ns step moved the held input by 0.42 mV at centre 22 over all eight segments, and 4 ns and reltol=2e-3 moved it by 0.21 mV, so the staircase keeps 1 ns. On the extracted slice a segment costs 5.8 CPU minutes with one other run on the machine (4.6 for the schematic in the same conditions) and 7.4 with nine. On the extracted slice, with the staircase's nodeset, a segment at tt evaluates 2,472 PSP devices in about 8,600 transient iterations with the trapezoidal rule and 13,500 with Gear, at about 33 ms an iteration with eight runs on the machine, 85 % of it in device evaluation. About 590 of the 1,460 accepted points fall in the 10 ns after each hold edge and 500 around each rising edge, and only 370 are held to the 1 ns maximum step. Against the 20 ps run, reltol=2e-3 (0.30 mV), trtol=14 with xmu=0.4 (0.26 mV) and xmu=0.4 alone (0.16 mV at ss_cold) moved the held input by more than 0.1 mV, and vntol=1e-5 with abstol=1e-10 saved no iterations, so none of them is used. The 2.2-minute budget would need about 3,000 iterations a segment.
 
 Offset search
    The strobe comes 0.3 ns into the run, the run stops at 4 ns with a 100 ps maximum step, and each step sets the input with ``alter``, so the circuit is not parsed again. The search keeps 10 steps over +/-25 mV. On three samples each at tt, ss_cold, ss_hot and ff_hot the figures equal the old deck's or differ by one bisection step (0.049 mV), and a run costs 0.04 to 0.05 CPU minutes instead of 0.16 to 0.18 (0.10 on the extracted slice with four runs on the machine).
 
 Trip-history search
-   The bench starts in hold with the preset level on vhold, tracks the test level for 30 ns and stops at 73 ns. The first search takes 6 steps over +/-2 mV and the second 5 steps over +/-1 mV around the first. At the default reltol a 1 ns step put the trip points up to 0.3 mV away from a 20 ps step (0.219 mV of shift at ss_hot with vddh 3.6 V against 0.031 mV), because the trip points are resolved to tens of microvolts. With reltol=1e-4, as in the other slice benches, 200 ps, 1 ns and 5 ns give the trip points of the 20 ps run within one bisection step. A run costs 2.5 to 2.9 CPU minutes, over its 0.5-minute budget, because three clock edges through the clock generator set the cost. Presetting d with an initial condition instead of a real conversion would halve it, but would no longer test the latch's history, so it was not done.
+   The bench starts in hold with the preset level on vhold, tracks the test level for 30 ns and stops at 73 ns. The first search takes 7 steps over +/-4 mV (6 steps over +/-2 mV until the reset delay was lengthened) and the second 5 steps over +/-1 mV around the first. At the default reltol a 1 ns step put the trip points up to 0.3 mV away from a 20 ps step (0.219 mV of shift at ss_hot with vddh 3.6 V against 0.031 mV), because the trip points are resolved to tens of microvolts. With reltol=1e-4, as in the other slice benches, 200 ps, 1 ns and 5 ns give the trip points of the 20 ps run within one bisection step. A run costs 2.5 to 2.9 CPU minutes, over its 0.5-minute budget, because three clock edges through the clock generator set the cost. Presetting d with an initial condition instead of a real conversion would halve it, but would no longer test the latch's history, so it was not done.

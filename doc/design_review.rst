@@ -71,7 +71,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - At ss_hot the latches are reset just after the LSB decision time at 6.25 mV. For T20 + 3 mV after a code-19 input, slice 20 needs 0.7 more regeneration time constants, is reset first, and keeps its old bit, so a transition moves with history by nearly 0.5 LSB.
      - serious
      - Size d2 for the decision at about 0.5 mV, at both temperature extremes and both vddh limits, and take it out of the track time. Measure the trip point through the clock generator from both SR states.
-     - History bench at ss_cold and ss_hot, vddh 3.0 and 3.6 V: the trip point of slice 20 moves by at most 0.086 mV between the two preset states with an earlier 10-step version of the deck, and by at most 0.063 mV in the row trip_history of the CI run with the committed 8-step deck, because d2 (4.21 ns at ss_cold, 5.11 ns at ss_hot) covers the slowest decision at 0.5 mV overdrive (3.18 ns at ss_cold, vddh 3.6 V). The case does not occur in this design, and the project's own row trip_history (at most 1 mV at ss_cold and ss_hot, vddh 3.0 and 3.6 V) keeps it so
+     - History bench at ss_cold and ss_hot, vddh 3.0 and 3.6 V. On the schematic, with d2 of eight delay cells (4.21 ns at ss_cold, 5.11 ns at ss_hot), the trip point of slice 20 moved by at most 0.063 mV between the two preset states. On the extracted slice the decision at 0.5 mV takes 4.15 ns at ss_cold with vddh 3.6 V, the latch was reset before it decided, and the row failed there. d2 is now ten cells (5.06 ns at ss_cold, 6.19 ns at ss_hot), and ``signoff sim signoff/emeref.toml history --corner ss_cold,ss_hot --at vddh=3.0,3.6`` on the extracted slice gives shifts of 0.0305 to 0.094 mV. The project's own row trip_history (at most 1 mV) keeps it so
    * - 12
      - The offset comes from how the PDK draws length. Each instance gets one length draw of 3 nm (hv) whatever its fingers, so the 4-finger 44/0.5 um pair carried about 1.8 mV of the preamp's 2.25 mV at ff_hot, and a 1 um pair would cost gain, load voltage and hold-node capacitance.
      - serious
@@ -81,7 +81,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - Nothing measured how the LSB-strobe kick on vhold moves the LSB transitions against transition 32.
      - serious
      - Converter trip-point bench at taps 1, 31, 32, 33 and 63 at tt and ss_cold, both directions, then a cascode or neutralisation.
-     - ``benches/trippoint.sp`` is built (bisection with a preset conversion on the approach side, then a stepped sweep that counts decision changes). A neutralising device of 0.5 um on both preamp gates cancelled the common part of the LSB-strobe kick (+1.57 mV without it) in a scratch copy, and is not in the design yet. On the extracted slice at tt, tap 32 trips at -2.39 mV from below and +1.83 mV from above, and the sweep from below is not monotonic, so the 0.9 mV budget is missed. Taps 1, 31, 33 and 63 and ss_cold were not run.
+     - ``benches/trippoint.sp`` is built, and runs at reltol=1e-4 (see finding 17). Its stepped sweep on the extracted slice, 0.5 mV a conversion, at taps 1, 31, 32, 33 and 63, at tt and ss_cold, stepping up and down, changes its decision exactly once in every run, and every LSB transition lies within 0.36 mV of its tap node at tt and 0.67 mV at ss_cold (tap 1, swept again in 0.1 mV steps), against 0.9 mV. Taps 1 and 31, where nearly all other LSB slices decide 0 or 1, bound the effect of the LSB-strobe kick, which still steps vhold by 3.67 mV at tt (kick bench). No cascode or neutralisation was needed. See the design notes, "Converter trip points".
    * - 14
      - CI ran at three times its aim, and nothing bounded what was still to come.
      - serious
@@ -101,4 +101,4 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - Slice 0's decision in the converter was not a clean function of its input.
      - serious
      - Find the mechanism and fix it with the LSB-strobe kick.
-     - The first mechanism is confirmed in probes at tt: the StrongARM lifts both preamp outputs by 78 mV at its strobe, and ref_main follows by 4.2 to 4.8 mV within 0.2 ns while vhold stays. A 0.5 um neutralising device made the sweep stepping down monotonic in a scratch copy, but stepping up stayed non-monotonic, so a second cause remains. Not fixed.
+     - The non-monotonic decisions came from the integration tolerance. Against a 20 ps run at reltol=1e-4, the default reltol moved the MSB strobe by 0.26 ns and the held input by 0.12 mV, which decides a comparison within a millivolt of the tap. With reltol=1e-4 the trip points of slice 0 on the extracted slice are -0.24 and +0.26 mV at tt and +0.27 and +0.27 mV at ss_cold (from below and from above, against the tap node, +/-0.25 mV), and monotonic. The kick of the StrongARM on ref_main (7 mV within 0.2 ns of the strobe) is real, but the same at every conversion. The tap-swap step, measured from before the MSB strobe to before the LSB strobe, is 0.088 mV at tt (kick bench), against 0.5 mV. The old figure of 0.53 to 0.73 mV was the decay of slice 0's own decision kick on vhold, measured from a point inside it.
