@@ -29,38 +29,48 @@ Code n has its centre at 0.2 V + (n + 0.5) x 12.5 mV. Slice 0 sets transition 32
 
 ## Results
 
-The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d6d57e3, with the figures of `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml`. That run ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the converter, because two rows that had been met on the schematic (staircase_mismatch and trip_history) failed on the extracted slice and were not yet on the pending list. They are listed now, with the reasons below. A second clean-clone run, of commit e4dfe91, which adds those two rows to the pending list, exited 0 in 60 minutes (456 CPU minutes) and ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the converter. The model, the conversion control logic and the datasheet do not exist yet.
+The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. The rows below come from one run of `bash .ci/run` on a clean clone of commit 990a124, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` and ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the converter, with 24 tests passed. The model, the conversion control logic and the datasheet do not exist yet.
 
 | Row | Result | Limit | Run | Netlist | State |
 |---|---|---|---|---|---|
 | staircase_typical | 0 of 64 centres wrong | 0 | `signoff run signoff/emeref.toml`, tt, 8 segments | extracted slice | met |
 | staircase_corners | 0 of 64 centres wrong at every corner | 0 | same run, tt, ss_cold, ss_hot, ff_hot | extracted slice | met |
-| staircase_mismatch | largest code error 0 in the 30 runs that finished; 2 of 32 runs stopped with 'timestep too small' | 1 | same run, tt, 4 samples of 8 segments | extracted slice | unmet (no value), pending |
-| power | 5.49 mW (5.485 to 5.494 over the segments) | 8 mW | same run, tt | extracted slice | met |
+| staircase_mismatch | largest code error 0 in all 32 runs | 1 | same run, tt, 4 samples of 8 segments | extracted slice | met |
+| power | 5.50 mW (5.486 to 5.496 over the segments) | 8 mW | same run, tt | extracted slice | met |
 | offset_sigma | 1.97 mV at ff_hot, vref 0.9875 V (1.51 to 1.97 mV over 12 points) | 2.5 mV | same run, 30 samples at every corner and three taps | extracted slice | met |
 | offset_sigma_stretch | 1.97 mV | 2.0 mV | same run | extracted slice | met (stretch) |
 | offset_sigma_low_vddh (own row) | 1.88 mV at ff_hot, 1.59 mV at ss_hot, vddh 3.0 V, vref 0.2125 V | 2.5 mV | same run, 30 samples | extracted slice | met |
 | resolve | 3.40 ns at ss_cold, vddh 3.6 V (0.76 to 3.40 ns) | 4 ns | same run, every corner, vddh 3.0 and 3.6 V | extracted slice | met |
-| resolve (slice alone) | 3.39 ns at ss_cold, vddh 3.6 V | 4 ns | `signoff run signoff/slice.toml`, same corners | extracted slice | met, with DRC clean, LVS matched and both planted faults caught |
-| trip_history (own row) | 1000 mV (search failed) at ss_cold, vddh 3.6 V; 0.0305 to 0.094 mV at the other three points | 1 mV | `signoff run signoff/emeref.toml`, ss_cold and ss_hot, vddh 3.0 and 3.6 V | extracted slice | unmet, pending |
+| resolve (slice alone) | 3.39 ns at ss_cold, vddh 3.6 V (0.76 to 3.39 ns) | 4 ns | `signoff run signoff/slice.toml`, same corners | extracted slice | met, with DRC clean, LVS matched and both planted faults caught |
+| trip_history (own row) | 0.094 mV at ss_cold, vddh 3.6 V (0.0305 to 0.094 mV) | 1 mV | `signoff run signoff/emeref.toml`, ss_cold and ss_hot, vddh 3.0 and 3.6 V | extracted slice | met |
 | dnl_3sigma, inl_3sigma, missing_codes, sndr, trip_agreement | not measured, the model is not built | | | | pending |
 | logic and flow rows | not measured, the control logic is not written | | | | pending |
+
+The design benches that no row reads give these figures, each from one `signoff sim` run named in the design notes:
+
+| Figure | Result | Budget | Run | Netlist |
+|---|---|---|---|---|
+| Converter trip points at taps 1, 31, 32, 33 and 63, stepping up and down, against the tap node | -0.36 to +0.35 mV at tt, -0.67 to +0.27 mV at ss_cold; every sweep monotonic | 0.9 mV | `trippoint --corner tt,ss_cold --at center_mv=0` (0.5 mV steps; tap 1 at ss_cold again in 0.1 mV steps) | extracted slice |
+| Held input before the LSB strobe against before the MSB strobe (tap swap) | 0.088 mV | 0.5 mV | `kick --corner tt` | extracted slice |
+| Step of vhold at the MSB strobe and at the LSB strobe | 0.61 mV and 3.67 mV | none; the trip points carry their effect | `kick --corner tt` | extracted slice |
+| Preamp output time constant | 2.57 to 3.19 ns at the four locked corners | 2 ns | `preamp` at each locked corner | extracted slice |
+| Blocks at 13 crossed corners (`signoff/crossed.toml`, outside CI) | every block works; preamp gain 4.84 at one crossing, sampler pedestal change 1.13 mV at two, preamp time constant 2.45 to 3.18 ns at all | gain 5, 1 mV, 2 ns | one run of each block's shortest bench at each crossing | extracted slice for preamp, resolve and decision, schematic for the rest |
 
 The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of a sign-off run of the first cut, before the slice was drawn.
 
 ## Simulation time
 
-The clean-clone CI run of commit d6d57e3 took 67 minutes on 8 cores and 474 CPU minutes (`time bash .ci/run`), against the aim of 30 minutes and 240 CPU minutes, so CI is at more than twice its aim. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The staircase dominates. A segment on the extracted slice costs about 1.3 times the same segment on the schematic when both run side by side, and the rest of the rise comes from running eight at once.
+The clean-clone CI run of commit 990a124 took 86.5 minutes on 8 cores, against the aim of 30 minutes and 240 CPU minutes, so CI is at nearly three times its aim. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The staircase dominates. It integrates with Gear, which the mismatch runs need and which costs about 30 % more than the trapezoidal rule, and no integration setting that keeps the held input within 0.1 mV of a 20 ps run is cheaper (see the design notes, "Bench time").
 
 | Row or check | Runs | CPU minutes | Budget |
 |---|---|---|---|
-| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 431.6 (median 6.61 a run) | 141 (2.2 a run) |
-| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 48.4 (median 0.11 a run) | 34 (0.08 a run) |
-| resolve, converter configuration | 8 | 4.7 | 5, with the slice's |
-| resolve, slice configuration, with its two planted faults | 8 | 6.5, faults not counted | |
-| trip history | 4 | 12.0 (median 3.02 a run) | 2 (0.5 a run) |
+| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 594.2 (median 9.33 a run) | 141 (2.2 a run) |
+| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 44.5 (median 0.11 a run) | 34 (0.08 a run) |
+| resolve, converter configuration | 8 | 4.4 | 5, with the slice's |
+| resolve, slice configuration, with its two planted faults | 8 | 4.7, faults not counted | |
+| trip history | 4 | 12.1 (median 3.06 a run) | 2 (0.5 a run) |
 | model, tripcheck, logic, flow | | not built | 46 |
-| total of the runs | 504 | 503.3 | 240 |
+| total of the runs | 504 | 659.9 | 240 |
 
 ## Getting started
 
@@ -71,7 +81,7 @@ make staircase
 make test
 ```
 
-One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep, trippoint) are run this way, and their results are in the design notes. `make layout` draws the slice, and `signoff run signoff/slice.toml` signs it off alone.
+One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep, trippoint) are run this way, and their results are in the design notes. `make layout` draws the slice, and `signoff run signoff/slice.toml` signs it off alone. `signoff/crossed.toml` holds 13 crossed corners (for example fast and cold, or slow transistors with fast passives) for the same design benches, run with `signoff sim signoff/crossed.toml BENCH --corner NAME` and never in CI. It has no rows, so nothing in it is judged.
 
 `bash .ci/run` installs the Python packages into `build/venv`, builds every netlist and the slice layout, runs the tests and both sign-off configurations (`signoff/slice.toml`, then `signoff/emeref.toml`), and prints the pending list.
 
