@@ -317,6 +317,9 @@ staircase_mismatch
 trip_history
    At ss_cold with vddh 3.6 V the guard printed 1000 mV. With the first search widened to +/-6 mV, the same run found the trip point at +1.95 mV after a preset decision below and below +0.98 mV after a preset decision above, so the shift itself passed the 1 mV limit. The decision bench on the extracted slice gave the cause: at 0.5 mV of overdrive the latch flips d in 4.15 ns at ss_cold with vddh 3.6 V (3.18 ns on the schematic), against a reset 4.21 ns after the rising edge. Near its trip point the latch was reset before it decided, so d kept the previous value. Ten delay cells in d2 instead of eight give 5.06 ns at ss_cold and 6.19 ns at ss_hot (``signoff sim signoff/emeref.toml clockgen``), and the same history run gave a shift of 0.0315 mV with the trip point at -0.45 mV. The first search now spans +/-4 mV in 7 steps. The shortest track at ss_hot with a 45 % clock falls by 1.1 ns to about 16.1 ns. A copy of the sampler bench with a 16 ns track, run at ss_cold and ss_hot with vin at 0.45, 0.6 and 0.63 V and not committed, left at most 0.149 LSB of a one-code step (ss_cold, 0.6 V), against 0.2 LSB.
 
+Tap-swap figure measured inside a decaying kick
+   The kick bench took the tap-swap step from just before the select lines move to just before the LSB strobe, and gave 0.53 to 0.73 mV against 0.5 mV. At tt with reltol=1e-4 the held input falls by 0.61 mV at slice 0's decision (when it decides 0) and recovers by 0.54 mV before the LSB strobe, so that figure was the decay of slice 0's own kick. The swap figure is now the held input before the LSB strobe against its value before the MSB strobe, which is what the LSB slices see: 0.088 mV at tt (``signoff sim signoff/emeref.toml kick --corner tt``). The bench also runs at reltol=1e-4 now.
+
 Clock generator bench at ss_cold
    With ten cells in d2, the clock generator bench alone lost its operating point at ss_cold (NaN on every node from the start) with the default solver. With ``.option klu``, as in the other transient decks, it converges.
 
