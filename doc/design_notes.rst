@@ -312,7 +312,7 @@ Rows missed on the extracted slice, and their fixes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 staircase_mismatch
-   Two of the 32 mismatch runs at tt stopped with 'timestep too small'. Sample 4 of segment 2 stopped at 29.6 ns: the operating point leaves every SR latch metastable (the singular-matrix warning and gmin stepping at the start of every run), and with 1 ns steps the trapezoidal rule turned their regeneration into a step-to-step alternation that roughly doubled each step. Sample 1 of segment 3 stopped at 158 ns, after a rising clock edge, with the trapezoidal rule ringing on clk and the latch outputs. The staircase now starts every SR latch with d low from a ``.nodeset`` and integrates with Gear. Both runs then read every code right (largest code error 0, held input within 0.27 mV of its centre). Against a 20 ps trapezoidal run of segment 4 on the extracted slice, Gear at 1 ns keeps the codes, the held input within 0.07 mV at tt and ss_cold and power within 0.001 mW, where the trapezoidal rule at 1 ns moved the held input by 0.13 mV. Gear costs about 30 % more, 8.8 to 9.3 CPU minutes a segment at tt with eight or nine runs on the machine. The acquisition bench got the same two changes and has not been run with them.
+   Two of the 32 mismatch runs at tt stopped with 'timestep too small'. Sample 4 of segment 2 stopped at 29.6 ns: the operating point leaves every SR latch metastable (the singular-matrix warning and gmin stepping at the start of every run), and with 1 ns steps the trapezoidal rule turned their regeneration into a step-to-step alternation that roughly doubled each step. Sample 1 of segment 3 stopped at 158 ns, after a rising clock edge, with the trapezoidal rule ringing on clk and the latch outputs. The staircase now starts every SR latch with d low from a ``.nodeset`` and integrates with Gear. Both runs then read every code right (largest code error 0, held input within 0.27 mV of its centre). Against a 20 ps trapezoidal run of segment 4 on the extracted slice, Gear at 1 ns keeps the codes, the held input within 0.07 mV at tt and ss_cold and power within 0.001 mW, where the trapezoidal rule at 1 ns moved the held input by 0.13 mV. Gear costs about 30 % more, 8.8 to 9.3 CPU minutes a segment at tt with eight or nine runs on the machine. The acquisition bench got the same two changes. With them and the ten-cell d2, ``signoff sim signoff/emeref.toml acquisition --corner ss_cold,ss_hot`` (codes 0 and 63, each held for two conversions, 45 % clock) reads the first conversion after each full-scale step wrong, as the two-conversion rule expects, and the second right. The held input of the second conversion lies within 3.86 mV (0.31 LSB) of its centre at ss_cold and 6.73 mV (0.54 LSB) at ss_hot, against 0.5 LSB. The bench had run only at ss_cold before (0.26 LSB on the schematic of the first cut), so the share of the ten-cell d2, which shortens the track at ss_hot by 1.1 ns, and of the extracted slice is not separated. The miss is on the pending list.
 
 trip_history
    At ss_cold with vddh 3.6 V the guard printed 1000 mV. With the first search widened to +/-6 mV, the same run found the trip point at +1.95 mV after a preset decision below and below +0.98 mV after a preset decision above, so the shift itself passed the 1 mV limit. The decision bench on the extracted slice gave the cause: at 0.5 mV of overdrive the latch flips d in 4.15 ns at ss_cold with vddh 3.6 V (3.18 ns on the schematic), against a reset 4.21 ns after the rising edge. Near its trip point the latch was reset before it decided, so d kept the previous value. Ten delay cells in d2 instead of eight give 5.06 ns at ss_cold and 6.19 ns at ss_hot (``signoff sim signoff/emeref.toml clockgen``), and the same history run gave a shift of 0.0315 mV with the trip point at -0.45 mV. The first search now spans +/-4 mV in 7 steps. The shortest track at ss_hot with a 45 % clock falls by 1.1 ns to about 16.1 ns. A copy of the sampler bench with a 16 ns track, run at ss_cold and ss_hot with vin at 0.45, 0.6 and 0.63 V and not committed, left at most 0.149 LSB of a one-code step (ss_cold, 0.6 V), against 0.2 LSB.

@@ -46,7 +46,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The track phase has no margin. At 2.9 pF through 1.2 kOhm a full-scale step needs 16.9 ns against a 17 ns track, and a 45 % clock leaves 1 LSB behind.
      - serious
      - Duty cycle 45 to 55 %. d2 set at ss_hot just above the LSB decision. Hold node at most 5 pF, a one-code step within 0.2 LSB in the shortest track and a full-scale step within 0.5 LSB in two conversions.
-     - Sampler bench: one-code residue at most 0.135 LSB and full-scale residue at most 0.125 LSB after two tracks of 17 ns. Acquisition bench, codes 0 and 63 in turn at ss_cold with a 45 % clock: with a full-scale step at every conversion all 8 codes are wrong (code 0 reads 3, code 63 reads 58), as the finding predicted. With each code held for two conversions the second conversion is always right, at most 0.26 LSB from the centre, which is the two-conversion rule of the datasheet.
+     - Sampler bench: one-code residue at most 0.135 LSB and full-scale residue at most 0.125 LSB after two tracks of 17 ns. Acquisition bench, codes 0 and 63 in turn at ss_cold with a 45 % clock: with a full-scale step at every conversion all 8 codes are wrong (code 0 reads 3, code 63 reads 58), as the finding predicted. With each code held for two conversions the second conversion is always right, at most 0.26 LSB from the centre, which is the two-conversion rule of the datasheet. On the extracted slice with the ten-cell d2 and Gear integration, the second conversion is right at ss_cold (0.31 LSB from the centre) and at ss_hot (0.54 LSB, over the 0.5 LSB budget, on the pending list).
    * - 8
      - The resolve row judges only a time, so a wrong decision can pass. With the select lines swapped and MSB 0, the slice meets about -400 mV of overdrive and decides faster.
      - moderate

@@ -53,6 +53,7 @@ The design benches that no row reads give these figures, each from one `signoff 
 | Converter trip points at taps 1, 31, 32, 33 and 63, stepping up and down, against the tap node | -0.36 to +0.35 mV at tt, -0.67 to +0.27 mV at ss_cold; every sweep monotonic | 0.9 mV | `trippoint --corner tt,ss_cold --at center_mv=0` (0.5 mV steps; tap 1 at ss_cold again in 0.1 mV steps) | extracted slice |
 | Held input before the LSB strobe against before the MSB strobe (tap swap) | 0.088 mV | 0.5 mV | `kick --corner tt` | extracted slice |
 | Step of vhold at the MSB strobe and at the LSB strobe | 0.61 mV and 3.67 mV | none; the trip points carry their effect | `kick --corner tt` | extracted slice |
+| Held input of the second conversion after a full-scale step, 45 % clock | 0.31 LSB at ss_cold, 0.54 LSB at ss_hot; every second conversion reads the right code | 0.5 LSB | `acquisition --corner ss_cold,ss_hot` | extracted slice |
 | Preamp output time constant | 2.57 to 3.19 ns at the four locked corners | 2 ns | `preamp` at each locked corner | extracted slice |
 | Blocks at 13 crossed corners (`signoff/crossed.toml`, outside CI) | every block works; preamp gain 4.84 at one crossing, sampler pedestal change 1.13 mV at two, preamp time constant 2.45 to 3.18 ns at all | gain 5, 1 mV, 2 ns | one run of each block's shortest bench at each crossing | extracted slice for preamp, resolve and decision, schematic for the rest |
 
