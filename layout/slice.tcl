@@ -47,8 +47,8 @@ set latch_track_pitch 0.7
 set latch_x 6.0
 set latch_pitch 1.5
 set track_width 0.28
-set compensation_main 7.0
-set compensation_twin 6.55
+set compensation_main 7.3
+set compensation_twin 6.5
 set channel_margin 0.45
 set column_pitch 0.7
 set column_width 0.28
@@ -289,13 +289,11 @@ foreach net $load_order {
     } else {
         set last ${net}_load$s
     }
-    # The loads sit above the preamp, so odd segments run bottom to top and
-    # even ones back down, and the preamp outputs and vss meet the loads at
-    # their bottom ends, next to the cross-quads.
+    # odd segments run top to bottom, even ones back up
     if {$s % 2 == 1} {
-        lappend load_units [resistor_unit r_${net}_$s $load_w $segment_l $last $first]
-    } else {
         lappend load_units [resistor_unit r_${net}_$s $load_w $segment_l $first $last]
+    } else {
+        lappend load_units [resistor_unit r_${net}_$s $load_w $segment_l $last $first]
     }
 }
 set load_x [expr {($slice_width - [llength $load_order] * $load_pitch) / 2 + $load_pitch / 2}]
@@ -505,12 +503,6 @@ plan_strap vbias 0.4
 plan_strap vhold 0.4
 take 0.6
 
-# Loads above the preamp, so that pre_m and pre_p run from the loads through
-# the cross-quads to the latch and no further. With the loads between the
-# preamp and the latch, each preamp output carried 37 fF of wiring.
-plan_row loads [at_pitch $load_units $load_x $load_pitch] {} $load_nets
-take 0.6
-
 # guard ring top side
 set ring_width 0.6
 set ring_x1 $edge_margin
@@ -532,12 +524,12 @@ plan_row quad0 [concat \
     [at_pitch [quad_row main 0 vhold ref_main pre_m pre_p tail_main] $main_x $hv_pitch] \
     [at_pitch [quad_row twin 0 vhold ref_twin twin_m twin_p tail_twin] $twin_x $hv_pitch]] \
     {ref_main ref_twin vhold vddh} \
-    {vddh tail_main pre_m tail_twin pre_p vhold twin_p twin_m} vhold
+    {vddh tail_main tail_twin pre_m pre_p vhold twin_p twin_m} vhold
 plan_row quad1 [concat \
     [at_pitch [quad_row main 1 vhold ref_main pre_m pre_p tail_main] $main_x $hv_pitch] \
     [at_pitch [quad_row twin 1 vhold ref_twin twin_m twin_p tail_twin] $twin_x $hv_pitch]] \
     {ref_twin ref_main vhold vddh} \
-    {vddh tail_twin pre_m tail_main pre_p vhold twin_p twin_m} vhold
+    {vddh tail_twin tail_main pre_m pre_p vhold twin_p twin_m} vhold
 plan_tap vddh hvntap [expr {$hv_well_x1 + 0.7}] [expr {$hv_well_x2 - 0.7}] 0.6
 take 0.3
 set hv_well_bottom $cursor
@@ -547,6 +539,9 @@ take 1.4
 set ring_bottom [lindex [take $ring_width] 1]
 take 0.6
 
+# loads
+plan_row loads [at_pitch $load_units $load_x $load_pitch] $load_nets
+take 0.6
 
 # latch well, its tap and the PMOS row
 set track_pitch $latch_track_pitch
@@ -555,7 +550,7 @@ take 0.3
 plan_tap vdd ntap 1.6 [expr {$slice_width - 1.6}] 0.6
 # Set and reset take turns nearest each row and sit on either side of the
 # nodep and nodem or d and db tracks, so that both carry the same wire load.
-set prow_up_order {set db d reset pre_m stbb pre_p}
+set prow_up_order {set db d reset stbb pre_m pre_p}
 set prow_down_order {set nodep nodem reset vdd d db}
 set nrow_up_order {reset nodem nodep set vss d db}
 set nrow_down_order {reset d db set stbb}
@@ -738,8 +733,8 @@ set edge_ports {tlo thi}
 # The tap columns stay clear of pre_m and pre_p, and the vss column is placed
 # where set and reset extract equal capacitance.
 set column_hints [dict create \
-    pre_m [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 - 3 * $column_pitch}] \
-    pre_p [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 + 3 * $column_pitch}] \
+    pre_m [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 - $column_pitch}] \
+    pre_p [expr {$main_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
     twin_m [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 - $column_pitch}] \
     twin_p [expr {$twin_x + ($pair_units + 1) * $hv_pitch / 2.0 + $column_pitch}] \
     set [expr {$cross_x - $latch_pitch / 2.0}] \
