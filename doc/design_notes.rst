@@ -277,9 +277,9 @@ The mean offset lies within 0.83 mV of zero at every point. Before the routing o
 Drawn slice
 -----------
 
-The slice is drawn by ``layout/slice.tcl`` in Magic, from the kit's device generators, and signed off by ``signoff run signoff/slice.toml`` (DRC in the kit's KLayout deck, LVS with netgen, extraction of capacitance, and the resolve row on the extracted slice). It is 40.0 um wide and 155.0 um high, so 32 slices line up along a 1280 um row, and vhold, sel, selb, stb and stbb cross it as horizontal Metal3 straps. The main and twin preamp pairs are cross-quads side by side (ABBA over BAAB, a dummy gate at each row end), the StrongARM's three pairs are ABBA, the load resistors are four interdigitated series segments each, and a p+ guard ring on vss surrounds the vddh well. Magic extracts every placed unit as its own device, so the extracted slice keeps the 32 preamp units, 4 input units and 8 cross-coupled units of the schematic as separate instances with their own mismatch draws. LVS merges them only for the comparison.
+The slice is drawn by ``layout/slice.tcl`` in Magic, from the kit's device generators, and signed off by ``signoff run signoff/slice.toml`` (DRC in the kit's KLayout deck, LVS with netgen, extraction of capacitance, and the resolve row on the extracted slice). It is 40.0 um wide and 187.09 um high, so 32 slices line up along a 1280 um row, and vhold, sel, selb, stb and stbb cross it as horizontal Metal3 straps. From the top down it holds the preamp inside its guard ring, the load resistors, the StrongARM and SR latch in two rows, and the selector. The main and twin preamp pairs are cross-quads side by side (ABBA over BAAB, a dummy gate at each row end), the StrongARM's three pairs are ABBA, the four load resistors are two series segments of 73 um each, interdigitated in a common-centroid order, and a p+ guard ring on vss surrounds the vddh well. Magic extracts every placed unit as its own device, so the extracted slice keeps the 32 preamp units, 4 input units and 8 cross-coupled units of the schematic as separate instances with their own mismatch draws. LVS merges them only for the comparison.
 
-The extracted slice carries more wiring than the first cut's estimates, most of all on the preamp outputs (37.9 and 37.1 fF on pre_p and pre_m against 10 fF) and the StrongARM outputs (11.0 and 15.4 fF on set and reset against 3 fF). The estimated wire loads inside the slice were removed from its schematic, because the extracted netlist replaces them and LVS refuses ideal capacitors. The estimates on vhold, the ladder taps and the select lines stay at the converter level.
+The extracted slice carries more wiring than the first cut's estimates, most of all on the preamp outputs (37.9 and 37.1 fF on pre_p and pre_m against 10 fF, see "Preamp outputs loaded by their routing") and the StrongARM outputs (11.0 and 15.4 fF on set and reset against 3 fF). The estimated wire loads inside the slice were removed from its schematic, because the extracted netlist replaces them and LVS refuses ideal capacitors. The estimates on vhold, the ladder taps and the select lines stay at the converter level.
 
 Layout failures
 ^^^^^^^^^^^^^^^
@@ -307,6 +307,20 @@ No decision at ff_hot with vddh 3.0 V
 
 Resolve bench blind to a missing decision
    When the latch never decided, ngspice stopped on a vector that did not exist instead of printing 25 ns, so the planted select-line fault was not caught. The deck now sets the decision time to zero before the measure, so a missing decision prints 25 ns.
+
+Preamp outputs loaded by their routing
+   On the extracted slice the preamp output time constant is 2.57 (ff_hot) to 3.19 ns (ss_hot) at the locked corners (``signoff sim signoff/emeref.toml preamp --corner CORNER``), against the plan's 2 ns and 1.15 to 1.60 ns on the schematic. Each output carries 37 fF of extracted capacitance: 11.2 fF to the other output, which counts twice for a differential signal, 16 fF to tail_main, and the rest to the supplies. The loads sit between the preamp and the latch, so pre_m and pre_p run about 120 um down Metal4 columns 1.4 um apart, and on adjacent tracks in both quad channels and in the latch channel. Three changes to ``layout/slice.tcl`` were made and measured in turn, each with DRC and LVS clean (time constants at tt, ss_cold, ss_hot and ff_hot):
+
+   - the loads moved above the preamp, so that the two columns run from the loads through the quads to the latch, about 60 um: 2.64, 2.99, 3.00 and 2.40 ns;
+   - a tail track between the pre_m and pre_p tracks in both quad channels, and stbb between them in the latch channel: 2.43, 2.77, 2.77 and 2.21 ns;
+   - the two columns 4.2 um apart instead of 1.4 um: 2.31, 2.63, 2.63 and 2.10 ns, and 2.005 to 2.63 ns at the 13 crossings (``signoff sim signoff/crossed.toml preamp --corner NAME``).
+
+   After the third change each output carried about 30 fF, 3.3 fF of it between them and 16.5 and 18.5 fF to tail_main, most of that inside the cross-quads, where every drain strip and its Metal2 stub run beside a source. The extracted units also have 1.87 um2 of drain area each, against the 1.045 um2 of the schematic. That layout slice signed off (``signoff run signoff/slice.toml``: DRC clean, LVS matched, resolve 3.41 ns, both planted faults caught), and the slice's offset sigma at ff_hot fell to 1.43 to 1.80 mV (30 samples at each of the three taps). It was not kept, for two reasons found in the converter benches:
+
+   - With the loads above the preamp, the vhold and vbias columns cross the load row, which put 47.2 fF on vhold in each slice instead of 41.1 fF, about 0.2 pF more on the hold node. ``signoff sim signoff/emeref.toml acquisition --corner ss_hot`` then left the two conversions after a step to code 63 at -88.15 and -7.98 mV from the centre, against -81.05 and -6.72 mV, so the second conversion read 62.
+   - Moving the columns changed the balance of vhold's coupling to pre_p against pre_m (1.345 against 1.301 fF, where it had been 1.170 against 1.206 fF), and the tap-swap figure of ``kick --corner tt`` rose from 0.088 to 0.447 mV, against 0.5 mV. Shortening the vhold compensation track by 0.3 um brought the extracted balance back to 1.260 against 1.301 fF, but the kick bench was not run on it.
+
+   The slice keeps its earlier layout, so the time constant misses 2 ns at every locked corner and d1 (4.69 ns at ff_hot to 7.89 ns at ss_hot, ``msbstep``) spans 1.8 to 2.5 time constants against three. Both budgets are on the pending list. What the rule on d1 protects was measured directly on the kept layout: ``signoff sim signoff/emeref.toml msbstep --corner CORNER`` at tt, ss_cold, ss_hot and ff_hot puts slice 0's preamp output at its strobe within 0.19 mV (input-referred, at tt) of its settled value, with hold steps of -0.42 to +0.05 mV, against the 0.9 mV budget of systematic shift. The next attempt keeps the vhold strap next to the quads, for example with the loads above the preamp and the vhold strap moved below them, or keeps the loads where they are and takes only the second and third changes, and then trims the vhold compensation tracks against the kick bench.
 
 Rows missed on the extracted slice, and their fixes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -464,7 +478,7 @@ Every block works at every crossing: the sampler tracks and holds, the ladder se
      - every crossing, and every locked corner on the extracted slice (2.57 to 3.19 ns)
      - 2.45 to 3.18 ns
      - at most 2 ns
-     - the drawn preamp outputs carry 37 fF of wiring against the 10 fF estimate, on 37.7 kOhm loads. The schematic gives 1.15 to 1.60 ns
+     - the drawn preamp outputs carry 37 fF of wiring against the 10 fF estimate, on 37.7 kOhm loads (see "Preamp outputs loaded by their routing"). The schematic gives 1.15 to 1.60 ns
    * - d1 against three preamp time constants
      - every crossing with the extracted time constant; ff_cold and ff_cold_slow_passives with the schematic one (3.19 ns against 3.45 and 4.13 ns)
      - d1 3.19 to 7.48 ns

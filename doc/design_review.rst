@@ -16,7 +16,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The preamp bias follows vddh. A gain of 8 cannot be reached at 125 C, where gm/Id of the hv PMOS is near 20 /V, and the load voltage spreads 1.33 to 1 between ff_hot and ss_hot, which leaves the latch 0.53 V of headroom at vdd 1.08 V and vddh 3.6 V.
      - serious
      - Gain floor of 5 and load voltage of 0.35 to 0.55 V at every corner and supply pairing. Latch input pair with L of at least 0.5 um. Corners paired with their worst vddh, and the resolve row run at vddh 3.0 and 3.6 V.
-     - Preamp bench at every corner and both vddh: gain 5.11 to 7.79, load voltage 0.375 to 0.509 V, time constant 1.34 to 1.80 ns, all met. Resolve row: 2.28 ns at worst (ss_cold, vddh 3.6 V) against 4 ns, met at every corner and both vddh.
+     - Preamp bench at every corner and both vddh: gain 5.11 to 7.79, load voltage 0.375 to 0.509 V, time constant 1.34 to 1.80 ns, all met. Resolve row: 2.28 ns at worst (ss_cold, vddh 3.6 V) against 4 ns, met at every corner and both vddh. On the extracted slice the preamp bench at the four locked corners gives gain 6.02 to 6.85 and load voltage 0.384 to 0.517 V, met, and time constant 2.57 to 3.19 ns, over the plan's 2 ns and on the pending list (design notes, "Preamp outputs loaded by their routing").
    * - 2
      - The lv sampler has a dead band near mid-scale at ss_cold. A short NMOS stops above about 0.43 V and a short PMOS below about 0.63 V, so a one-code step settles only 66 % and codes 18 to 34 read one low.
      - serious
@@ -31,7 +31,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The MSB strobe fires before slice 0's preamp has seen the hold step. With d1 of 1 ns and a 2 ns preamp, slice 0 sees 39 % of the pedestal while the LSB slices see all of it.
      - moderate
      - d1 of at least three preamp time constants at every corner. The model takes slice 0's view of the pedestal from its own block run.
-     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 3.1 preamp time constants (ff_hot, 1.35 ns). MSB step bench: d1 of 4.68 to 7.88 ns in the converter, at least 3.3 time constants, and slice 0's preamp at its strobe lies within 0.33 mV (input-referred) of its settled value at every corner. The hold step itself is only -0.42 to +0.05 mV, so the passed fraction (1.21 at the slow corners) is a weak figure where the step is below 0.2 mV.
+     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 3.1 preamp time constants (ff_hot, 1.35 ns). MSB step bench: d1 of 4.68 to 7.88 ns in the converter, at least 3.3 time constants, and slice 0's preamp at its strobe lies within 0.33 mV (input-referred) of its settled value at every corner. The hold step itself is only -0.42 to +0.05 mV, so the passed fraction (1.21 at the slow corners) is a weak figure where the step is below 0.2 mV. On the extracted slice (``msbstep`` at tt, ss_cold, ss_hot and ff_hot): d1 of 4.69 to 7.89 ns is 1.8 to 2.5 preamp time constants (2.57 to 3.19 ns), short of the three of the fix, which stays on the pending list. Slice 0's preamp at its strobe lies within 0.19 mV (input-referred) of its settled value, with hold steps of -0.42 to +0.05 mV.
    * - 5
      - The test-mode shift register is reloaded at every conversion, so with shift_en high for 32 clocks scan_out shows d0 of 32 conversions and never d1 to d31.
      - moderate
