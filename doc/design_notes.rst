@@ -499,7 +499,7 @@ Solver
    Every transient deck of the converter and the slice uses ``.option klu``. No deck runs ``.noise``, which KLU breaks.
 
 Staircase step
-   Segment 4 at tt against a 20 ps maximum step (18.0 CPU minutes, 4 to 14 runs on the machine): a 1 ns step reads the same codes, moves the held input by at most 0.128 mV and power by 0.002 mW, and costs 2.3 to 3.0 CPU minutes. A 2 ns step moved the held input by 0.42 mV at centre 22 over all eight segments, and 4 ns and reltol=2e-3 moved it by 0.21 mV, so the staircase keeps 1 ns. On the extracted slice a segment costs 5.8 CPU minutes with one other run on the machine (4.6 for the schematic in the same conditions) and 7.4 with nine. On the extracted slice, with the staircase's nodeset, a segment at tt evaluates 2,472 PSP devices in about 8,600 transient iterations with the trapezoidal rule and 13,500 with Gear, at about 33 ms an iteration with eight runs on the machine, 85 % of it in device evaluation. About 590 of the 1,460 accepted points fall in the 10 ns after each hold edge and 500 around each rising edge, and only 370 are held to the 1 ns maximum step. Against the 20 ps run, reltol=2e-3 (0.30 mV), trtol=14 with xmu=0.4 (0.26 mV) and xmu=0.4 alone (0.16 mV at ss_cold) moved the held input by more than 0.1 mV, and vntol=1e-5 with abstol=1e-10 saved no iterations, so none of them is used. The 2.2-minute budget would need about 3,000 iterations a segment. In the clean-clone CI run of commit 990a124, with Gear, the 64 segments took a median 9.33 minutes each with eight runs on the machine.
+   Segment 4 at tt against a 20 ps maximum step (18.0 CPU minutes, 4 to 14 runs on the machine): a 1 ns step reads the same codes, moves the held input by at most 0.128 mV and power by 0.002 mW, and costs 2.3 to 3.0 CPU minutes. A 2 ns step moved the held input by 0.42 mV at centre 22 over all eight segments, and 4 ns and reltol=2e-3 moved it by 0.21 mV, so the staircase keeps 1 ns. On the extracted slice a segment costs 5.8 CPU minutes with one other run on the machine (4.6 for the schematic in the same conditions) and 7.4 with nine. On the extracted slice, with the staircase's nodeset, a segment at tt evaluates 2,472 PSP devices in about 8,600 transient iterations with the trapezoidal rule and 13,500 with Gear, at about 33 ms an iteration with eight runs on the machine, 85 % of it in device evaluation. About 590 of the 1,460 accepted points fall in the 10 ns after each hold edge and 500 around each rising edge, and only 370 are held to the 1 ns maximum step. Against the 20 ps run, reltol=2e-3 (0.30 mV), trtol=14 with xmu=0.4 (0.26 mV) and xmu=0.4 alone (0.16 mV at ss_cold) moved the held input by more than 0.1 mV, and vntol=1e-5 with abstol=1e-10 saved no iterations, so none of them is used. The 2.2-minute budget would need about 3,000 iterations a segment. In the clean-clone CI runs of commits 990a124 and 4196cbf, with Gear, the 64 segments took a median 9.33 and 9.87 minutes each with eight runs on the machine.
 
 Offset search
    The strobe comes 0.3 ns into the run, the run stops at 4 ns with a 100 ps maximum step, and each step sets the input with ``alter``, so the circuit is not parsed again. The search keeps 10 steps over +/-25 mV. On three samples each at tt, ss_cold, ss_hot and ff_hot the figures equal the old deck's or differ by one bisection step (0.049 mV), and a run costs 0.04 to 0.05 CPU minutes instead of 0.16 to 0.18 (0.10 on the extracted slice with four runs on the machine).

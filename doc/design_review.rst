@@ -86,7 +86,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - CI ran at three times its aim, and nothing bounded what was still to come.
      - serious
      - 240 CPU minutes for the whole sign-off, with a budget by bench.
-     - Inverter loads, KLU, a shorter offset search (0.04 to 0.05 CPU minutes a run on the schematic) and a shorter history search, then a search for cheaper integration settings on the extracted slice (reltol, trtol, xmu, vntol and abstol), none of which kept the held input within 0.1 mV of a 20 ps run. The mismatch runs need Gear integration, which costs about 30 % more. The clean-clone CI run of commit 990a124 took 86.5 minutes on 8 cores, with 659.9 CPU minutes of simulation (594.2 of them in the 64 staircase segments, a median 9.33 a segment), against 30 minutes and 240 CPU minutes. The CPU table by row is in the README. Missed, and on the pending list.
+     - Inverter loads, KLU, a shorter offset search (0.04 to 0.05 CPU minutes a run on the schematic) and a shorter history search, then a search for cheaper integration settings on the extracted slice (reltol, trtol, xmu, vntol and abstol), none of which kept the held input within 0.1 mV of a 20 ps run. The mismatch runs need Gear integration, which costs about 30 % more. The clean-clone CI run of commit 4196cbf took 91.1 minutes on 8 cores, with 695.8 CPU minutes of simulation (624.7 of them in the 64 staircase segments, a median 9.87 a segment), against 30 minutes and 240 CPU minutes. The run of commit 990a124, on the same circuit, took 86.5 minutes and 659.9 CPU minutes. The CPU table by row is in the README. Missed, and on the pending list.
    * - 15
      - The offset row never ran at the lowest-gain supply, 125 C with vddh at 3.0 V.
      - moderate

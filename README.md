@@ -29,7 +29,7 @@ Code n has its centre at 0.2 V + (n + 0.5) x 12.5 mV. Slice 0 sets transition 32
 
 ## Results
 
-The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. The rows below come from one run of `bash .ci/run` on a clean clone of commit 990a124, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` and ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the converter, with 24 tests passed. The model, the conversion control logic and the datasheet do not exist yet.
+The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. The rows below come from one run of `bash .ci/run` on a clean clone of commit 4196cbf, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` and ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the converter, with 24 tests passed. The model, the conversion control logic and the datasheet do not exist yet.
 
 | Row | Result | Limit | Run | Netlist | State |
 |---|---|---|---|---|---|
@@ -54,24 +54,25 @@ The design benches that no row reads give these figures, each from one `signoff 
 | Held input before the LSB strobe against before the MSB strobe (tap swap) | 0.088 mV | 0.5 mV | `kick --corner tt` | extracted slice |
 | Step of vhold at the MSB strobe and at the LSB strobe | 0.61 mV and 3.67 mV | none; the trip points carry their effect | `kick --corner tt` | extracted slice |
 | Held input of the second conversion after a full-scale step, 45 % clock | 0.31 LSB at ss_cold, 0.54 LSB at ss_hot; every second conversion reads the right code | 0.5 LSB | `acquisition --corner ss_cold,ss_hot` | extracted slice |
-| Preamp output time constant | 2.57 to 3.19 ns at the four locked corners | 2 ns | `preamp` at each locked corner | extracted slice |
+| Preamp output time constant | 2.57 to 3.19 ns at the four locked corners; 2.10 to 2.63 ns with the preamp outputs rerouted, a layout not kept because it slowed the hold node | 2 ns | `preamp` at each locked corner | extracted slice |
+| Slice 0's preamp output at its strobe against its settled value, and d1 | within 0.19 mV (input-referred); d1 4.69 to 7.89 ns, 1.8 to 2.5 time constants | 0.9 mV of systematic shift; d1 at least three time constants | `msbstep` at each locked corner | extracted slice |
 | Blocks at 13 crossed corners (`signoff/crossed.toml`, outside CI) | every block works; preamp gain 4.84 at one crossing, sampler pedestal change 1.13 mV at two, preamp time constant 2.45 to 3.18 ns at all | gain 5, 1 mV, 2 ns | one run of each block's shortest bench at each crossing | extracted slice for preamp, resolve and decision, schematic for the rest |
 
 The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of a sign-off run of the first cut, before the slice was drawn.
 
 ## Simulation time
 
-The clean-clone CI run of commit 990a124 took 86.5 minutes on 8 cores, against the aim of 30 minutes and 240 CPU minutes, so CI is at nearly three times its aim. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The staircase dominates. It integrates with Gear, which the mismatch runs need and which costs about 30 % more than the trapezoidal rule, and no integration setting that keeps the held input within 0.1 mV of a 20 ps run is cheaper (see the design notes, "Bench time").
+The clean-clone CI run of commit 4196cbf took 91.1 minutes on 8 cores, against the aim of 30 minutes and 240 CPU minutes, so CI is at three times its aim, and on a machine with fewer than 6 cores it would not fit CI's 120 minutes. The run of commit 990a124, on the same circuit, took 86.5 minutes. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The staircase dominates. It integrates with Gear, which the mismatch runs need and which costs about 30 % more than the trapezoidal rule, and no integration setting that keeps the held input within 0.1 mV of a 20 ps run is cheaper (see the design notes, "Bench time").
 
 | Row or check | Runs | CPU minutes | Budget |
 |---|---|---|---|
-| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 594.2 (median 9.33 a run) | 141 (2.2 a run) |
-| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 44.5 (median 0.11 a run) | 34 (0.08 a run) |
-| resolve, converter configuration | 8 | 4.4 | 5, with the slice's |
-| resolve, slice configuration, with its two planted faults | 8 | 4.7, faults not counted | |
-| trip history | 4 | 12.1 (median 3.06 a run) | 2 (0.5 a run) |
+| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 624.7 (median 9.87 a run) | 141 (2.2 a run) |
+| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 48.1 (median 0.12 a run) | 34 (0.08 a run) |
+| resolve, converter configuration | 8 | 4.1 | 5, with the slice's |
+| resolve, slice configuration, with its two planted faults | 8 | 5.2, faults not counted | |
+| trip history | 4 | 13.6 (median 3.42 a run) | 2 (0.5 a run) |
 | model, tripcheck, logic, flow | | not built | 46 |
-| total of the runs | 504 | 659.9 | 240 |
+| total of the runs | 504 | 695.8 | 240 |
 
 ## Getting started
 
