@@ -66,11 +66,32 @@ staircase: netlists layout $(PYTHON)
 
 CONFIGS := signoff/slice.toml signoff/emeref.toml
 
+# Run the configurations side by side, because the slice's checks are short and mostly serial
 signoff: netlists layout $(PYTHON)
+	@mkdir -p build/logs
+	@rm -f build/logs/signoff_*.status
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/logs/signoff_$$name.log"; \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status ) & \
+	done; \
+	count=0; \
+	while [ $$(ls build/logs/signoff_*.status 2>/dev/null | wc -l) -lt $(words $(CONFIGS)) ]; do \
+	  sleep 20; \
+	  count=$$((count + 1)); \
+	  if [ $$((count % 15)) = 0 ]; then \
+	    for log in build/logs/signoff_*.log; do echo "$$(date +%H:%M) $$log: $$(tail -n 1 $$log | cut -c 1-150)"; done; \
+	  fi; \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  cat build/logs/signoff_$$name.log; \
+	  test "$$(cat build/logs/signoff_$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -45,8 +45,8 @@ vin_supply vin_source 0 pwl(
 .tran 20p 480n 0 {step_max}
 
 .option klu
-* Gear, as in the staircase bench, which shares this converter, step and clock
-.option method=gear
+* Gear with trtol=14, as in the staircase bench, which shares this converter, step and clock
+.option method=gear trtol=14
 
 .control
 set num_threads=1

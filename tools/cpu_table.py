@@ -6,11 +6,13 @@ import sys
 
 
 def run_minutes(folder):
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise SystemExit(f"{folder}: no run.sp or run.log, so the run cannot be timed")
-    return (log.stat().st_mtime - deck.stat().st_mtime) / 60
+    # A deck bench writes run.sp before ngspice starts, a command bench header.spice before its command
+    for start, end in (("run.sp", "run.log"), ("header.spice", "command.log")):
+        deck = folder / start
+        log = folder / end
+        if deck.is_file() and log.is_file():
+            return (log.stat().st_mtime - deck.stat().st_mtime) / 60
+    raise SystemExit(f"{folder}: neither run.sp with run.log nor header.spice with command.log, so the run cannot be timed")
 
 
 def main(roots):
