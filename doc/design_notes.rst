@@ -506,3 +506,184 @@ Offset search
 
 Trip-history search
    The bench starts in hold with the preset level on vhold, tracks the test level for 30 ns and stops at 73 ns. The first search takes 7 steps over +/-4 mV (6 steps over +/-2 mV until the reset delay was lengthened) and the second 5 steps over +/-1 mV around the first. At the default reltol a 1 ns step put the trip points up to 0.3 mV away from a 20 ps step (0.219 mV of shift at ss_hot with vddh 3.6 V against 0.031 mV), because the trip points are resolved to tens of microvolts. With reltol=1e-4, as in the other slice benches, 200 ps, 1 ns and 5 ns give the trip points of the 20 ps run within one bisection step. A run costs 2.5 to 2.9 CPU minutes, over its 0.5-minute budget, because three clock edges through the clock generator set the cost. Presetting d with an initial condition instead of a real conversion would halve it, but would no longer test the latch's history, so it was not done.
+
+Staircase integration against its row
+   The staircase reads each code at its centre, 6.25 mV from a transition, so its integration settings were chosen against a 20 ps run with the tolerance of that row: the same codes, the held input at every LSB strobe within 0.5 mV and power within 0.1 %, on segments 0, 4 and 7 at tt and ss_cold. A setting also had to complete all 32 mismatch runs of staircase_mismatch (tt, samples 1 to 4 of every segment, the seeds that sign-off uses). The 20 ps runs used the trapezoidal rule at the default reltol and took 34.5 to 35.9 CPU minutes each with six to fourteen runs on the machine. ``tools/compare_staircase.py`` compares the records. Each setting below was one attempt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - Against the 20 ps runs
+        - Mismatch runs
+        - Verdict
+      * - trapezoidal, reltol 2e-3, 2 ns step
+        - same codes, held input within 0.579 mV (segment 0, tt), power within 0.026 %
+        - 3 of 32 stopped with 'timestep too small' at vrefp (segment 2 samples 2 and 3, segment 7 sample 3)
+        - refused
+      * - Gear, reltol 2e-3, 1 ns step
+        - segment 4 at ss_cold stopped with 'timestep too small' at clk (336 ns); the other five kept their codes
+        - 12 of 32 completed with every code right before the runs were stopped, once the setting was refused
+        - refused
+      * - trapezoidal, reltol 2e-3, xmu 0.4, 1 ns step
+        - segments 0 and 4 at ss_cold stopped with 'timestep too small' at vrefp
+        - not run
+        - refused
+      * - trapezoidal, trtol 14, xmu 0.4, 1 ns step
+        - segments 0 and 4 at ss_cold stopped with 'timestep too small' at vrefp
+        - not run
+        - refused
+      * - Gear, trtol 14, 1 ns step
+        - same codes, held input within 0.179 mV (segment 7, ss_cold), power within 0.015 %
+        - all 32 completed with every code right in the sign-off run of the clean-clone CI run of commit aa0daca; 16 had completed in a scratch configuration, whose other cell order gives other draws
+        - used
+
+   Every trapezoidal setting failed at vrefp, where the 5 Ohm reference source drives 5.8 pF of cap_cmim. That pole lies at 29 ps, and the trapezoidal rule, which does not damp a pole far faster than its step, let the reference node ring until the step collapsed. Gear damps it. Gear at reltol 2e-3 failed in Newton convergence at a clock edge instead. Gear with trtol=14 loosens only the truncation-error control that sets the step, and keeps the Newton tolerances. It takes the time points of Gear at reltol 2e-3 (held inputs within 0.027 mV of it at tt and ss_cold) without its convergence failure. In the CI run of commit aa0daca the 64 segments took a median of 5.92 minutes each with eight runs side by side, against 9.87 with the earlier settings, and 379.9 CPU minutes in all against 624.7.
+
+Model
+-----
+
+``emeref/model.py`` forms the 63 transitions of the converter as the sum of the ladder tap, the slice's offset at the tap's common mode, and a systematic shift, and draws them many times. ``emeref/blocks.py`` runs the block simulations that give every parameter, at the corner of the sign-off row, through the header and netlist that sign-off hands the command bench ``model``. Its Monte Carlo runs under the kit's mismatch sections of the same corner with the model's own seeds (1000 times the model seed plus a number for each deck). The decks are templates in ``benches/model``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Block simulation
+   * - ladder taps and segments
+     - DC operating point of the ladder cell with the 5 Ohm reference network; 100 ladders under mismatch in one operating point give the sigma of one segment
+   * - preamp share of the offset
+     - 100 extracted slices in four decks of 25, latch idle, vhold and the selected tap from one source; a DC sweep over 0.2125, 0.6 and 0.9875 V, with vhold 1 mV higher for the gain, gives each instance's output offset divided by the gain
+   * - latch share
+     - the StrongARM and SR latch cut out of the extracted slice with their parasitic capacitors, inputs driven through a load-sized rppd at the preamp's output common mode, 50 instances bisected together over +/-25 mV; referred to the input through the preamp's gain
+   * - nominal offset and kick share
+     - four slices without mismatch, each with its own ladder, bisected together over +/-5 mV at taps 1, 32 and 63, and at tap 32 with a 3 mV step on vhold 0.4 ns after the strobe
+   * - held error, kick, slice 0's view, settling
+     - the whole converter in the bench network, in two runs: codes 0.5 and 63.5 at a 45 % clock (the second conversion gives the settling left after the shortest track), and codes 16.5, 31.5, 32.5, 47.5, 63.5 and 32.5 with the conversion's own 25 ns low phase and a 125 ns track, so that every level is held settled and one operating point serves six conversions
+   * - swap residue
+     - two slices whose selectors swap between T1 and T33 at the time the select lines move in the converter, read at the LSB strobe of a 55 % clock against slices that do not swap
+   * - comparator noise
+     - .noise of the slice at 0.6 V, output across the preamp outputs, integrated from 1 kHz to 100 GHz and divided by the gain; the rppd loads were checked to make their thermal noise. It is the preamp's noise alone and an estimate
+
+The transition k of slice j is T_k = V_k + mu(V_k) + sigma(V_k) z_j + S_k. z_j is one normal draw per slice and trial, shared by transitions j and 32 + j. S_k is the negative of the held error before the LSB strobe at V_k, less the kick share times the vhold step after the LSB strobe for the number of other slices that read 1. Transition 32 takes the held error before the MSB strobe and slice 0's residue of the hold step instead. The held error enters every transition as a static term (finding 19). DNL, end-point INL and missing codes come from 4000 trials, each figure the largest over codes of the absolute mean plus three sigma. The standard error of each figure comes from 50 bootstrap resamples of the preamp and latch samples. SNDR is taken for a sine of 227 cycles in 4096 conversions (1.108 MHz at 20 MS/s), with peaks at the centres of codes 0 and 63, through the tracking residue, the transitions of a trial, the swap residue in conversions whose MSB changed, and a noise draw per decision. The figure is three sigma below the mean over 100 trials, and the mean is printed beside it. An ideal converter reads 37.95 dB there.
+
+The model's figures in the CI run of commit aa0daca (``signoff run signoff/emeref.toml``, model bench at each corner, 100 preamp, 50 latch and 100 ladder samples, 4000 trials, SNDR over 100 trials):
+
+.. list-table::
+   :header-rows: 1
+
+Every corner meets DNL (0.9 LSB), INL (0.75 LSB) and missing codes. The largest INL, 0.662 LSB at ff_hot, lies 2.6 standard errors below its limit, so the end-tap offset was not brought toward 1.7 mV. The second seed at ff_hot gives 0.590 LSB, two standard errors lower. SNDR, taken three sigma below its mean, misses the 36 dB stretch goal at ss_hot and ff_hot by up to 0.36 dB. The held-error term moves the INL by at most 0.006 LSB, because its bow about the end-point line is small against the offsets. The block simulations take 9.2 to 10.9 CPU minutes a corner with eight runs on the machine, 7 to 8 of them in the converter block, against the plan's 4 minutes.
+
+The model's offset sigma agrees with the offset row within the row's statistical spread (30 samples carry about 13 %):
+
+   * - Corner
+     - DNL, LSB (standard error)
+     - INL, LSB (standard error)
+     - INL without the held error, LSB
+     - missing codes
+     - SNDR, dB (standard error)
+     - noise estimate, uV rms
+     - block CPU minutes
+   * - tt
+     - 0.608 (0.032)
+     - 0.599 (0.031)
+     - 0.597
+     - 0
+     - 36.19 (0.13), mean 36.87
+     - 139
+     - 10.3
+   * - ss_cold
+     - 0.575 (0.031)
+     - 0.567 (0.031)
+     - 0.565
+     - 0
+     - 36.07 (0.13), mean 36.74
+     - 145
+     - 10.7
+   * - ss_hot
+     - 0.615 (0.031)
+     - 0.595 (0.031)
+     - 0.594
+     - 0
+     - 35.64 (0.13), mean 36.37
+     - 181
+     - 9.2
+   * - ff_hot
+     - 0.669 (0.035)
+     - 0.662 (0.034)
+     - 0.656
+     - 0
+     - 35.97 (0.15), mean 36.76
+     - 167
+     - 10.8
+   * - ff_hot, model seed 2
+     - 0.606 (0.035)
+     - 0.590 (0.033)
+     - 0.592
+     - 0
+     - 36.28 (0.15), mean 36.92
+     - 167
+     - 10.9
+
+The model's sigma lies 2 to 10 % above the row's at the bottom and middle taps and 0 to 4 % at the top tap. It falls slightly with the common mode, where the row rises, and both stay within the row's spread.
+
+The latch cut out of the slice trips 3.0 mV (at the latch input, tt) away from the latch inside the slice, because its inputs see other capacitances. Its samples are moved by the difference between its nominal trip point alone and inside the whole slice, which keeps their spread.
+
+Model design failures
+^^^^^^^^^^^^^^^^^^^^^
+
+Slice 0's settled view taken after its decision
+   The first cut compared slice 0's preamp output at its strobe with its value 20 ns after the hold edge. By then the StrongARM has decided and kicked the preamp outputs, so at tap 32 the trip check put slice 0's residue at -1.58 mV and the model's trip point 1.42 mV from the converter's. The residue is now the input change from just before the hold edge to the strobe less what the preamp passed in the same time.
+
+Six operating points in the converter block
+   Six converter runs of one or two conversions each took 10.1 CPU minutes at tt with about 18 other runs on the machine, most of it in six operating points with gmin stepping. One run with a 125 ns track and the conversion's own 25 ns low phase now gives the six settled levels. The block still took 6.6 to 8.0 CPU minutes a corner in the CI run of commit aa0daca, with eight runs on the machine, because its eight conversions set the cost, not the operating points. Fewer levels would cut it, at the price of the held-error curve between them.
+
+Duplicate kick points
+   Codes 0.5 and 32.5 both have no LSB slice reading 1, and codes 31.5 and 63.5 have 31, so the kick table had repeated counts and the model refused it. Equal counts now give one point, their mean.
+
+Singular-matrix warning read as a failure
+   At ff_hot an OSDI debug message shared a line with ngspice's warning of a singular matrix before gmin stepping, and the block runner read the line as a failure. Only a singular matrix that is not a warning now fails a block.
+
+Kick share
+   A 3 mV step on vhold 0.4 ns after the strobe moves the trip point of a slice alone by 0.014 mV at tt, a share of 0.005, because the preamp's 3 ns time constant keeps the step away from the latch while it regenerates. The converter's trip points at taps 1 and 31 differ by more than that share explains, so the code-dependent part of the LSB-strobe kick reaches the transitions by another path (see "Trip check").
+
+Trip check
+----------
+
+``emeref/tripcheck.py`` runs ``benches/tripcheck.sp`` at one tap: the whole converter in the bench network, in test mode with msb_force holding the half of the ladder that the tap is in (normal mode at tap 32), a warm-up conversion at the ideal tap, then five conversions of a bisection over +/-3.2 mV in one transient that stops after each decision, alters the DC input and resumes. It runs at reltol=1e-4 with a 1 ns step. At taps 1 and 32 it read the same decisions as a 20 ps run, with every held value within 5 uV. Each LSB decision is read 0.3 ns before the next track starts and checked again 20 ns after the rising edge at the end of the run. A search that ends on an edge of its window, reads one value only or sees a decision change after it was read prints 1000 mV.
+
+The model's trip point is the tap from the ladder's operating point, plus the slice's offset without mismatch at the tap (from the model's own bisection, interpolated between its three common modes), plus the systematic term S_k formed from the first bisection conversion, which lies at the ideal tap: the negative held error before the LSB strobe less the kick share times the vhold step 2 ns after the LSB strobe, or at tap 32 the negative held error before the MSB strobe plus slice 0's residue. trip_error_mv is the distance between the two.
+
+In the CI run of commit aa0daca (``tripcheck`` at tt, one run a tap) every tap meets the 1.25 mV agreement:
+
+.. list-table::
+   :header-rows: 1
+
+The converter's trip points are known to 0.2 mV, the width of the final interval. The model's kick share is 0.005, so its systematic term is almost all held error, and it still follows the converter at taps 1, 31, 33 and 63 within 0.28 mV. The code-dependent part of the LSB-strobe kick stays below that.
+
+Tap swap at the slow corner
+---------------------------
+
+``benches/swap.sp`` now runs normal conversions, codes 32, 32, 31, 31 and 32 after a warm-up at 32, so that conversions 2 and 4 follow an MSB change and conversions 1 and 3 give the settled preamp outputs. It prints the preamp output of slice 1 (T1 to T33) and slice 31 (T63 to T31) at the LSB strobe against the settled conversion, input-referred with the gain taken from the neighbouring slice, less the change of the held input, and the settling of slice 1's gates after each select edge. ``signoff sim signoff/emeref.toml swap --corner ss_hot --at duty=0.55`` on the extracted slice gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Swap up (T1 to T33)
+     - Swap down (T63 to T31)
+   * - select edge before the LSB strobe
+     - 12.09 ns
+     - 12.47 ns
+   * - preamp residue at the LSB strobe, input-referred
+     - +2.44 mV (0.20 LSB)
+     - -3.04 mV (0.24 LSB)
+   * - main gate within 0.1 LSB of its new tap
+     - 3.41 ns
+     - 1.31 ns
+   * - twin gate within 0.1 LSB of its new tap
+     - 1.24 ns
+     - 4.20 ns
+
+The residue is close to the 3.4 mV that the extracted 3.19 ns time constant predicts. The model takes it from its own swap block at every corner and carries it into the SNDR. Staircase segment 4 at ss_hot with a 55 % clock, the conversion of code 32 after code 31 included, ran only with the first trapezoidal setting of "Staircase integration against its row", later refused, in a scratch configuration that is not committed. Its four mismatch samples read every code right, with the held input 0.90 to 1.63 mV below the centres. It was not run again with Gear and trtol=14.

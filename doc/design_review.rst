@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of emeref was reviewed before any circuit was designed. The reviewers had only the specification and the plan, and each worked concrete failing cases through it by hand: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan added case R1. The table keeps each finding, the fix that went into the plan, and the bench or run that shows whether the fix holds. Results are from the schematic with estimated wire loads, and each names its run in the design notes.
+The plan of emeref was reviewed before any circuit was designed. The reviewers had only the specification and the plan, and each worked concrete failing cases through it by hand: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan added case R1. The review of the first cut added cases 12 to 17, and the review of the drawn slice cases 18 to 22. The table keeps each finding, the fix that went into the plan, and the bench or run that shows whether the fix holds. Results are from the schematic with estimated wire loads, and each names its run in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The MSB strobe fires before slice 0's preamp has seen the hold step. With d1 of 1 ns and a 2 ns preamp, slice 0 sees 39 % of the pedestal while the LSB slices see all of it.
      - moderate
      - d1 of at least three preamp time constants at every corner. The model takes slice 0's view of the pedestal from its own block run.
-     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 3.1 preamp time constants (ff_hot, 1.35 ns). MSB step bench: d1 of 4.68 to 7.88 ns in the converter, at least 3.3 time constants, and slice 0's preamp at its strobe lies within 0.33 mV (input-referred) of its settled value at every corner. The hold step itself is only -0.42 to +0.05 mV, so the passed fraction (1.21 at the slow corners) is a weak figure where the step is below 0.2 mV. On the extracted slice (``msbstep`` at tt, ss_cold, ss_hot and ff_hot): d1 of 4.69 to 7.89 ns is 1.8 to 2.5 preamp time constants (2.57 to 3.19 ns), short of the three of the fix, which stays on the pending list. Slice 0's preamp at its strobe lies within 0.19 mV (input-referred) of its settled value, with hold steps of -0.42 to +0.05 mV.
+     - Clock generator bench: d1 from 4.24 ns (ff_hot) to 7.48 ns (ss_hot), at least 3.1 preamp time constants (ff_hot, 1.35 ns). MSB step bench: d1 of 4.68 to 7.88 ns in the converter, at least 3.3 time constants, and slice 0's preamp at its strobe lies within 0.33 mV (input-referred) of its settled value at every corner. The hold step itself is only -0.42 to +0.05 mV, so the passed fraction (1.21 at the slow corners) is a weak figure where the step is below 0.2 mV. On the extracted slice (``msbstep`` at tt, ss_cold, ss_hot and ff_hot): d1 of 4.69 to 7.89 ns is 1.8 to 2.5 preamp time constants (2.57 to 3.19 ns), short of the three of the fix, which stays on the pending list. Slice 0's preamp at its strobe lies within 0.19 mV (input-referred) of its settled value, with hold steps of -0.42 to +0.05 mV. The trip check at tap 32 (CI run of commit aa0daca) puts the converter's transition 0.1 mV below the ideal tap and the model's, which takes slice 0's residue of the hold step from the same conversion, 0.12 mV above it, 0.22 mV apart against 1.25 mV.
    * - 5
      - The test-mode shift register is reloaded at every conversion, so with shift_en high for 32 clocks scan_out shows d0 of 32 conversions and never d1 to d31.
      - moderate
@@ -41,7 +41,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The reference source impedance was not stated, and the ladder current makes the transfer depend on it. At 250 uA through 50 Ohm per pin, T1 and T63 move by 11.7 mV.
      - serious
      - One bench network for every bench and the model, with DC references through 5 Ohm. Ladder raised to 6.4 kOhm (125 uA). At least 5 pF of cap_cmim on each reference pin.
-     - Bench network in every converter bench. Ladder bench: 124.95 uA at tt, end taps within 0.66 mV at every corner, 5.8 pF on each pin. Staircase rows: all 64 code centres read right at tt, ss_cold, ss_hot and ff_hot, including T1 and T63.
+     - Bench network in every converter bench. Ladder bench: 124.95 uA at tt, end taps within 0.66 mV at every corner, 5.8 pF on each pin. Staircase rows: all 64 code centres read right at tt, ss_cold, ss_hot and ff_hot, including T1 and T63. The trip check in the same run finds the tap nodes of T1 and T63 at +0.61 and -0.60 mV from their ideal values through the 5 Ohm network, and the model's trip points, which use the same network, within 0.27 and 0.28 mV of the converter's.
    * - 7
      - The track phase has no margin. At 2.9 pF through 1.2 kOhm a full-scale step needs 16.9 ns against a 17 ns track, and a 45 % clock leaves 1 LSB behind.
      - serious
@@ -61,12 +61,12 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - End-point INL, not the offset row, limits comparator offset. Transitions 2 and 62 carry the square root of two times the offset, so 2.5 mV gives a three-sigma INL of 0.84 LSB.
      - serious
      - Offset sigma at most 1.7 mV at the worst corner, systematic shift of LSB transitions at most 0.07 LSB. The 2.5 mV of the offset row stands.
-     - First cut, schematic: 2.05 to 3.24 mV. Second cut, extracted slice: see row 12. The 1.7 mV design target is still missed at ff_hot, so end-point INL stays at risk. The model is not built yet.
+     - First cut, schematic: 2.05 to 3.24 mV. Second cut, extracted slice: see row 12. The 1.7 mV design target is still missed at ff_hot, so end-point INL stays at risk. The model is not built yet. The model in the CI run of commit aa0daca gives three-sigma INL of 0.567 (ss_cold) to 0.662 LSB (ff_hot), each with a standard error of 0.031 to 0.034 LSB, and 0.590 LSB at ff_hot with a second seed, all within 0.75 LSB. The 1.7 mV target is still missed at ff_hot, where the model's offset sigma is 1.89 to 1.93 mV, but the INL holds 2.6 standard errors below its limit.
    * - 11
      - The LSB strobe kicks the held node through the drain overlap of 31 input devices, a step of 1.4 to 4.7 mV.
      - moderate
      - Measure the step in the converter and give it to the model. Reduce it by a cascode or neutralisation within the 0.07 LSB budget.
-     - Kick bench at tt on the first cut's schematic: 0.26 to 0.53 mV at the MSB strobe, 0.31 to 0.53 mV across the tap swap and 1.6 to 5.1 mV at the LSB strobe. On the extracted slice of the second cut: 0.79, 0.73 and 3.67 mV at worst. The first extracted layout stepped vhold by 4.3 mV at the swap, because vhold coupled 3.47 fF to ref_main and 1.82 fF to ref_twin, and mirrored routing brought both to 2.95 fF. The swap step is still over its 0.5 mV budget, and the LSB strobe kick is not reduced yet. Both are on the pending list.
+     - Kick bench at tt on the first cut's schematic: 0.26 to 0.53 mV at the MSB strobe, 0.31 to 0.53 mV across the tap swap and 1.6 to 5.1 mV at the LSB strobe. On the extracted slice of the second cut: 0.79, 0.73 and 3.67 mV at worst. The first extracted layout stepped vhold by 4.3 mV at the swap, because vhold coupled 3.47 fF to ref_main and 1.82 fF to ref_twin, and mirrored routing brought both to 2.95 fF. The swap step is still over its 0.5 mV budget, and the LSB strobe kick is not reduced yet. Both are on the pending list. The model takes the kick from its converter block (at tt the trip check saw vhold 2.08 mV up 2 ns after the LSB strobe with no LSB slice reading 1, at tap 1, and 3.81 mV with 30, at tap 31) with a share of 0.005 that a slice still regenerating sees. The trip check at tt puts the model within 0.31 mV of the converter at all eight taps, so the kick needs no cascode or neutralisation for the 1.25 mV agreement.
    * - R1
      - At ss_hot the latches are reset just after the LSB decision time at 6.25 mV. For T20 + 3 mV after a code-19 input, slice 20 needs 0.7 more regeneration time constants, is reset first, and keeps its old bit, so a transition moves with history by nearly 0.5 LSB.
      - serious
@@ -81,7 +81,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - Nothing measured how the LSB-strobe kick on vhold moves the LSB transitions against transition 32.
      - serious
      - Converter trip-point bench at taps 1, 31, 32, 33 and 63 at tt and ss_cold, both directions, then a cascode or neutralisation.
-     - ``benches/trippoint.sp`` is built, and runs at reltol=1e-4 (see finding 17). Its stepped sweep on the extracted slice, 0.5 mV a conversion, at taps 1, 31, 32, 33 and 63, at tt and ss_cold, stepping up and down, changes its decision exactly once in every run, and every LSB transition lies within 0.36 mV of its tap node at tt and 0.67 mV at ss_cold (tap 1, swept again in 0.1 mV steps), against 0.9 mV. Taps 1 and 31, where nearly all other LSB slices decide 0 or 1, bound the effect of the LSB-strobe kick, which still steps vhold by 3.67 mV at tt (kick bench). No cascode or neutralisation was needed. See the design notes, "Converter trip points".
+     - ``benches/trippoint.sp`` is built, and runs at reltol=1e-4 (see finding 17). Its stepped sweep on the extracted slice, 0.5 mV a conversion, at taps 1, 31, 32, 33 and 63, at tt and ss_cold, stepping up and down, changes its decision exactly once in every run, and every LSB transition lies within 0.36 mV of its tap node at tt and 0.67 mV at ss_cold (tap 1, swept again in 0.1 mV steps), against 0.9 mV. Taps 1 and 31, where nearly all other LSB slices decide 0 or 1, bound the effect of the LSB-strobe kick, which still steps vhold by 3.67 mV at tt (kick bench). No cascode or neutralisation was needed. See the design notes, "Converter trip points". The trip check at taps 1, 31, 33 and 63 (CI run of commit aa0daca) prints the model's systematic term beside the converter's trip point: +0.20, -0.16, +0.04 and +0.54 mV, and the two trip points lie within 0.28 mV of each other.
    * - 14
      - CI ran at three times its aim, and nothing bounded what was still to come.
      - serious
@@ -102,3 +102,28 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - serious
      - Find the mechanism and fix it with the LSB-strobe kick.
      - The non-monotonic decisions came from the integration tolerance. Against a 20 ps run at reltol=1e-4, the default reltol moved the MSB strobe by 0.26 ns and the held input by 0.12 mV, which decides a comparison within a millivolt of the tap. With reltol=1e-4 the trip points of slice 0 on the extracted slice are -0.24 and +0.26 mV at tt and +0.27 and +0.27 mV at ss_cold (from below and from above, against the tap node, +/-0.25 mV), and monotonic. The kick of the StrongARM on ref_main (7 mV within 0.2 ns of the strobe) is real, but the same at every conversion. The tap-swap step, measured from before the MSB strobe to before the LSB strobe, is 0.088 mV at tt (kick bench), against 0.5 mV. The old figure of 0.53 to 0.73 mV was the decay of slice 0's own decision kick on vhold, measured from a point inside it.
+   * - 18
+     - The staircase's integration was held to 0.1 mV of a 20 ps run, a sixtieth of the 6.25 mV margin of a code centre, and that kept CI at three times its aim.
+     - serious
+     - Choose the settings against the row's own margin: the same codes, the held input within 0.5 mV and power within 0.1 % of a 20 ps run on segments 0, 4 and 7 at tt and ss_cold, and all 32 mismatch runs completed.
+     - Five settings were tried (design notes, "Staircase integration against its row"). Every trapezoidal setting stopped at vrefp, a 29 ps pole of the 5 Ohm source and 5.8 pF, in a mismatch run or at ss_cold, and Gear at reltol 2e-3 lost convergence at a clock edge at ss_cold. Gear with trtol=14 kept the codes, the held input within 0.179 mV and power within 0.015 %, and all 32 mismatch runs completed with every code right in the sign-off run of the clean-clone CI run of commit aa0daca. The staircase and acquisition benches and the model's converter block use it. In that run the staircase took 379.9 CPU minutes, a median 5.92 a segment, against 624.7 before, and the whole CI run 88.6 minutes on 8 cores with the model and the trip check added, against 91.1 without them. The 70 minutes of the plan and the 30 of the specification are still missed, and on the pending list.
+   * - 19
+     - The plan read the staircase's held-input error as a kick of 0.1 mV for each slice that reads 1, which would move tap 31 by 3 mV.
+     - serious
+     - Take the kick term from a converter conversion at a DC input, and the held error against the input level as a static term of every transition.
+     - The model's converter block converts six settled levels and gives the held error before each strobe, the vhold step after the LSB strobe against the count of ones, and slice 0's view of the hold step. Its systematic term at tt runs from -0.19 mV (tap 16) to +0.89 mV (tap 48), and the held-error term moves the INL by at most 0.006 LSB (0.662 against 0.656 LSB at ff_hot). The trip check holds the term against the converter at taps 1, 31, 33 and 63, within 0.28 mV (design notes, "Trip check").
+   * - 20
+     - Three-sigma INL at ff_hot has a thin margin, and a small Monte Carlo decides it.
+     - serious
+     - Print sample counts and standard errors, with samples enough for 0.05 LSB on INL at every corner; the offset split into the preamp's and the latch's share; the model at ff_hot with a second seed; the end-tap offset toward 1.7 mV where the INL lies within two standard errors of its limit.
+     - The model prints its sample counts (4000 trials, 100 preamp, 50 latch and 100 ladder samples) and a bootstrap standard error of 0.031 to 0.035 LSB on DNL and INL. The offset is split into the preamp's share, from DC operating points of 100 extracted slices, and the latch's, from 50 latches cut out of the extracted slice, and the split gives 1.62 to 1.93 mV against the offset row's 1.51 to 1.97 mV (design notes, "Model"). INL at ff_hot is 0.662 LSB with seed 1 and 0.590 LSB with seed 2, both met, and 2.6 standard errors below the limit, so the end-tap offset was not changed.
+   * - 21
+     - The trip check and the staircase cost more at CI's load than the plan allowed.
+     - moderate
+     - Each trip-check bisection in one transient that stops after each decision and resumes; every bench budgeted from a timed run with eight runs side by side.
+     - ``benches/tripcheck.sp`` runs the warm-up and five bisection steps in one transient. In the CI run of commit aa0daca a tap took a median of 10.4 CPU minutes (82.8 for the eight taps) with eight runs on the machine, against 7, and the model's block simulations 9.2 to 10.9 CPU minutes a corner, against 4. Both are over their budgets and on the pending list, with the CPU table in the README.
+   * - 22
+     - The preamps recover too slowly after a tap swap at the slow corner with a short low phase.
+     - moderate
+     - The swap bench at ss_hot with a 55 % clock prints the preamp output at the LSB strobe, the model carries the residue into SNDR, and the preamp time constant goes back to its 2 ns budget once the specification is built.
+     - ``signoff sim signoff/emeref.toml swap --corner ss_hot --at duty=0.55`` on the extracted slice: the select lines move 12.1 to 12.5 ns before the LSB strobe, and the preamp residue there is +2.44 mV (T1 to T33) and -3.04 mV (T63 to T31), 0.24 LSB at worst, input-referred. The model takes its swap residue from its own block at each corner. Staircase segment 4 at ss_hot with a 55 % clock read every code right in four mismatch samples, run only with a trapezoidal setting that was later refused (design notes, "Tap swap at the slow corner"). The time constant is still on the pending list.
