@@ -573,10 +573,6 @@ The model's figures in the CI run of commit aa0daca (``signoff run signoff/emere
 .. list-table::
    :header-rows: 1
 
-Every corner meets DNL (0.9 LSB), INL (0.75 LSB) and missing codes. The largest INL, 0.662 LSB at ff_hot, lies 2.6 standard errors below its limit, so the end-tap offset was not brought toward 1.7 mV. The second seed at ff_hot gives 0.590 LSB, two standard errors lower. SNDR, taken three sigma below its mean, misses the 36 dB stretch goal at ss_hot and ff_hot by up to 0.36 dB. The held-error term moves the INL by at most 0.006 LSB, because its bow about the end-point line is small against the offsets. The block simulations take 9.2 to 10.9 CPU minutes a corner with eight runs on the machine, 7 to 8 of them in the converter block, against the plan's 4 minutes.
-
-The model's offset sigma agrees with the offset row within the row's statistical spread (30 samples carry about 13 %):
-
    * - Corner
      - DNL, LSB (standard error)
      - INL, LSB (standard error)
@@ -626,6 +622,29 @@ The model's offset sigma agrees with the offset row within the row's statistical
      - 167
      - 10.9
 
+Every corner meets DNL (0.9 LSB), INL (0.75 LSB) and missing codes. The largest INL, 0.662 LSB at ff_hot, lies 2.6 standard errors below its limit, so the end-tap offset was not brought toward 1.7 mV. The second seed at ff_hot gives 0.590 LSB, two standard errors lower. SNDR, taken three sigma below its mean, misses the 36 dB stretch goal at ss_hot and ff_hot by up to 0.36 dB. The held-error term moves the INL by at most 0.006 LSB, because its bow about the end-point line is small against the offsets. The block simulations take 9.2 to 10.9 CPU minutes a corner with eight runs on the machine, 7 to 8 of them in the converter block, against the plan's 4 minutes.
+
+The model's offset sigma agrees with the offset row within the row's statistical spread (30 samples carry about 13 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model, at 0.2125 / 0.6 / 0.9875 V
+     - offset row, 30 samples at the same taps
+   * - tt
+     - 1.752 / 1.735 / 1.714 mV
+     - 1.60 / 1.63 / 1.71 mV
+   * - ss_cold
+     - 1.659 / 1.641 / 1.619 mV
+     - 1.51 / 1.54 / 1.54 mV
+   * - ss_hot
+     - 1.742 / 1.726 / 1.706 mV
+     - 1.59 / 1.59 / 1.68 mV
+   * - ff_hot
+     - 1.925 / 1.909 / 1.891 mV
+     - 1.80 / 1.85 / 1.97 mV
+
 The model's sigma lies 2 to 10 % above the row's at the bottom and middle taps and 0 to 4 % at the top tap. It falls slightly with the common mode, where the row rises, and both stay within the row's spread.
 
 The latch cut out of the slice trips 3.0 mV (at the latch input, tt) away from the latch inside the slice, because its inputs see other capacitances. Its samples are moved by the difference between its nominal trip point alone and inside the whole slice, which keeps their spread.
@@ -659,6 +678,61 @@ In the CI run of commit aa0daca (``tripcheck`` at tt, one run a tap) every tap m
 
 .. list-table::
    :header-rows: 1
+
+   * - Tap
+     - converter trip point, mV from the ideal tap
+     - converter's tap node, mV
+     - model's systematic term S_k, mV
+     - model's trip point, mV
+     - trip_error_mv
+   * - 1
+     - +0.5
+     - +0.61
+     - +0.20
+     - +0.77
+     - 0.27
+   * - 8
+     - +0.7
+     - +0.45
+     - -0.02
+     - +0.45
+     - 0.25
+   * - 16
+     - +0.5
+     - +0.29
+     - -0.18
+     - +0.19
+     - 0.31
+   * - 31
+     - +0.1
+     - -0.01
+     - -0.16
+     - -0.01
+     - 0.11
+   * - 32
+     - -0.1
+     - -0.02
+     - -0.02
+     - +0.12
+     - 0.22
+   * - 33
+     - +0.1
+     - -0.04
+     - +0.04
+     - +0.16
+     - 0.06
+   * - 48
+     - +0.5
+     - -0.33
+     - +0.69
+     - +0.47
+     - 0.03
+   * - 63
+     - -0.3
+     - -0.60
+     - +0.54
+     - -0.02
+     - 0.28
 
 The converter's trip points are known to 0.2 mV, the width of the final interval. The model's kick share is 0.005, so its systematic term is almost all held error, and it still follows the converter at taps 1, 31, 33 and 63 within 0.28 mV. The code-dependent part of the LSB-strobe kick stays below that.
 
