@@ -645,7 +645,7 @@ The model's offset sigma agrees with the offset row within the row's statistical
      - 1.925 / 1.909 / 1.891 mV
      - 1.80 / 1.85 / 1.97 mV
 
-The model's sigma lies 2 to 10 % above the row's at the bottom and middle taps and 0 to 4 % at the top tap. It falls slightly with the common mode, where the row rises, and both stay within the row's spread.
+The model's sigma lies 3 to 10 % above the row's at the bottom and middle taps, and from 4 % below to 5 % above it at the top tap. It falls slightly with the common mode, where the row rises, and both stay within the row's spread.
 
 The latch cut out of the slice trips 3.0 mV (at the latch input, tt) away from the latch inside the slice, because its inputs see other capacitances. Its samples are moved by the difference between its nominal trip point alone and inside the whole slice, which keeps their spread.
 
