@@ -51,7 +51,7 @@ The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and e
 | trip_agreement | 0.31 mV at tap 16 (0.03 to 0.31 mV over taps 1, 8, 16, 31, 32, 33, 48, 63) | 1.25 mV | same run, tt, one run a tap | model against the whole converter with the extracted slice | met |
 | logic and flow rows | not measured, the control logic is not written | | | | pending |
 
-The model's comparator noise is an estimate from .noise of the preamp: 139 uV rms at tt and 181 uV rms at ss_hot, input-referred.
+The model's comparator noise is an estimate from .noise of the preamp in the extracted slice, from the model runs of the same `signoff run signoff/emeref.toml`: 139 uV rms at tt and 181 uV rms at ss_hot, input-referred.
 
 The design benches that no row reads give these figures, each from one `signoff sim` run named in the design notes:
 
