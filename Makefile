@@ -16,7 +16,7 @@ export TMPDIR ?= /tmp
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists test staircase signoff layout clean
+.PHONY: all venv netlists test staircase signoff layout plots clean
 
 all: netlists
 
@@ -57,10 +57,14 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# Print the centre table even when a segment fails, then return the failure
+# Report each segment as it ends, print the centre table even when a segment fails, then return the failure
 staircase: netlists layout $(PYTHON)
-	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0 -j $(JOBS) --out $(STAIRCASE_RUNS); \
+	@rm -rf $(STAIRCASE_RUNS) && mkdir -p $(dir $(STAIRCASE_RUNS))
+	$(PYTHON) -m emeref.centres --watch $(STAIRCASE_RUNS)/spec/staircase tt & watcher=$$!; \
+	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0 -j $(JOBS) --out $(STAIRCASE_RUNS) > $(STAIRCASE_RUNS).log 2>&1; \
 	status=$$?; \
+	kill $$watcher 2>/dev/null; \
+	cat $(STAIRCASE_RUNS).log; \
 	$(PYTHON) -m emeref.centres $(STAIRCASE_RUNS)/spec/staircase tt || exit 1; \
 	exit $$status
 
@@ -92,6 +96,20 @@ signoff: netlists layout $(PYTHON)
 	  test "$$(cat build/logs/signoff_$$name.status)" = 0 || status=1; \
 	done; \
 	exit $$status
+
+# Datasheet plots from a sign-off run
+SIGNOFF_RUN ?= build/signoff/emeref
+PLOT_DIR ?= doc
+STAIRCASE_CORNER ?= tt
+WORST_CORNER ?= ff_hot
+
+# The segment glob leaves out the mismatch samples (tt_segment_N_sample_M)
+plots: layout $(PYTHON)
+	@mkdir -p $(PLOT_DIR)
+	$(PYTHON) tools/plot_staircase.py $(PLOT_DIR)/staircase_$(STAIRCASE_CORNER).png $(SIGNOFF_RUN)/spec/staircase/$(STAIRCASE_CORNER)_segment_[0-7]/staircase.txt
+	$(PYTHON) tools/plot_linearity.py $(SIGNOFF_RUN)/spec/model/$(WORST_CORNER)/model_parameters.json $(PLOT_DIR)/linearity_$(WORST_CORNER).png
+	$(PYTHON) tools/plot_offset.py $(SIGNOFF_RUN) $(PLOT_DIR)/offset_$(WORST_CORNER).png --corner $(WORST_CORNER)
+	$(KLAYOUT_PYTHON) tools/plot_layout.py --gds build/layout/slice.gds --out $(PLOT_DIR)/slice_layout.png --height 500
 
 clean:
 	rm -rf build

@@ -23,8 +23,9 @@ vmsb_force msb_force 0 {tap > 32 ? vdd : 0}
 * DC input, moved by the search between conversions
 vin_supply vin_source 0 dc {vtap_ideal}
 
-* A search that resolves tenths of a millivolt needs reltol=1e-4 (see the trip-point bench)
-.option klu reltol=1e-4
+* Gear with trtol=14: at taps 16, 32 and 63 the trip point moved by one bisection step at most
+* against reltol=1e-4, a fifth of the agreement's margin, in a third of the time
+.option klu method=gear trtol=14
 
 .csparam tap={tap}
 .csparam step_max={step_max}

@@ -628,12 +628,15 @@ def conversion_start(code):
 
 def conversions(runner, gain):
     # The first run steps from code 0.5 to 63.5 at a 45 % clock, so its second conversion shows the
-    # settling left after the shortest track. The second run keeps the conversion's own timing (a
-    # 25 ns low phase, as at 50 %) but tracks for 125 ns, so every level is held fully settled and one
-    # operating point serves six conversions. Its third conversion follows a change of the MSB, and
-    # its sixth repeats that code with the MSB unchanged, as a DC input converts.
+    # settling left after the shortest track. The two level runs keep the conversion's own timing (a
+    # 25 ns low phase, as at 50 %) but track for 125 ns, so every level is held fully settled. The
+    # third conversion of the lower run follows a change of the MSB, and the third of the upper run
+    # converts code 32.5 again with the MSB unchanged, as a DC input converts. The levels are split
+    # in two runs so that they go side by side with the step run.
+    levels_duty = 1 - 25e-9 / LEVELS_PERIOD
     runs = [("conversion_step", 0.45, 50e-9, [0.5, 63.5]),
-            ("conversion_levels", 1 - 25e-9 / LEVELS_PERIOD, LEVELS_PERIOD, [16.5, 31.5, 32.5, 47.5, 63.5, 32.5])]
+            ("conversion_lower", levels_duty, LEVELS_PERIOD, [16.5, 31.5, 32.5]),
+            ("conversion_upper", levels_duty, LEVELS_PERIOD, [47.5, 63.5, 32.5])]
     decks = []
     for name, duty, period, codes in runs:
         stop = 10e-9 + (len(codes) - 1) * period + (1 - duty) * period + 6e-9
@@ -742,7 +745,7 @@ def run(folder, header, netlist, corner, temperature, seed=1, preamp_samples=100
               f"latch {np.std(latch, ddof=1) / gains[position] * 1e3:.3f} mV input-referred)", flush=True)
 
     results = conversions(runner, gains[middle])
-    settled = [key for key in results if key not in (("conversion_step", 1), ("conversion_levels", 2))]
+    settled = [key for key in results if key not in (("conversion_step", 1), ("conversion_lower", 2))]
     for key in settled:
         if results[key]["read"] != int(results[key]["code"]):
             raise BlockError(f"{key[0]} conversion {key[1]} read code {results[key]['read']} at the centre of "
@@ -752,7 +755,7 @@ def run(folder, header, netlist, corner, temperature, seed=1, preamp_samples=100
     before = results[("conversion_step", 0)]
     if "select_ns" not in step:
         raise BlockError("the select lines did not move in the conversion after the step")
-    settling = -(step["msb"] - results[("conversion_levels", 4)]["msb"]) / (step["level"] - before["level"])
+    settling = -(step["msb"] - results[("conversion_upper", 1)]["msb"]) / (step["level"] - before["level"])
     print(f"converter: {settling:.2e} of a {(step['level'] - before['level']) * 1e3:.0f} mV step left at hold "
           f"after a track of {step['track_ns']:.2f} ns (45 % clock); select lines moved {step['select_ns']:.2f} ns "
           f"after the hold edge", flush=True)

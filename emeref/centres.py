@@ -2,6 +2,7 @@
 
 import os
 import sys
+import time
 
 from emeref.decoder import DecodeError, code_centre, decode, read_table
 
@@ -42,10 +43,49 @@ def table(centres):
     return "\n".join(lines)
 
 
+def segment_summary(post_log):
+    figures = {}
+    with open(post_log) as handle:
+        for line in handle:
+            name, equals, value = line.partition(" = ")
+            if equals:
+                figures[name.strip()] = value.strip()
+    if "codes_wrong" not in figures:
+        return "no codes_wrong in its post log"
+    return ", ".join(f"{name} {figures[name]}" for name in ("codes_wrong", "hold_error_mv", "power_mw") if name in figures)
+
+
+def watch(folder, corner, poll_seconds=10):
+    """Print each segment as its post-processing ends, until all have ended."""
+    started = time.time()
+    reported = set()
+    while len(reported) < SEGMENTS:
+        for segment in range(SEGMENTS):
+            if segment in reported:
+                continue
+            for name in (f"{corner}_segment_{segment}.0", f"{corner}_segment_{segment}"):
+                post_log = os.path.join(folder, name, "post.log")
+                if os.path.isfile(post_log):
+                    # the post writes its figures last, so wait for them
+                    summary = segment_summary(post_log)
+                    if summary.startswith("no ") and time.time() - os.path.getmtime(post_log) < 30:
+                        continue
+                    reported.add(segment)
+                    minutes = (time.time() - started) / 60
+                    print(f"segment {segment} at {corner} ended after {minutes:.1f} minutes: {summary}", flush=True)
+        time.sleep(poll_seconds)
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "--watch":
+        if len(argv) not in (2, 3):
+            print("usage: python -m emeref.centres --watch FOLDER [CORNER]", file=sys.stderr)
+            return 2
+        return watch(argv[1], argv[2] if len(argv) > 2 else "tt")
     if not argv or len(argv) > 2:
-        print("usage: python -m emeref.centres FOLDER [CORNER]", file=sys.stderr)
+        print("usage: python -m emeref.centres [--watch] FOLDER [CORNER]", file=sys.stderr)
         return 2
     folder = argv[0]
     corner = argv[1] if len(argv) > 1 else "tt"

@@ -48,3 +48,15 @@ def test_record_of_the_wrong_segment_fails(tmp_path, capsys):
     status = centres.main([str(tmp_path)])
     assert status != 0
     assert "in place of" in capsys.readouterr().err
+
+
+def test_watch_reports_each_segment_once(tmp_path, capsys):
+    print("writing eight post logs, segment 2 with a wrong code")
+    for segment in range(8):
+        folder = tmp_path / f"tt_segment_{segment}.0"
+        folder.mkdir()
+        (folder / "post.log").write_text(f"codes_wrong = {int(segment == 2)}\nhold_error_mv = 1.0\npower_mw = 5.49\n")
+    assert centres.watch(str(tmp_path), "tt", poll_seconds=0) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("segment")]
+    assert len(lines) == 8
+    assert any(line.startswith("segment 2 ") and "codes_wrong 1" in line for line in lines)

@@ -1,0 +1,3 @@
+# Fill cells before detailed routing
+filler_placement $::env(FILL_CELLS)
+check_placement
