@@ -45,7 +45,7 @@ vin_supply vin_source 0 pwl(
 .tran 20p 480n 0 {step_max}
 
 .option klu
-* Gear with trtol=14, which kept the staircase, with this converter, step and clock, within 0.18 mV of a 20 ps run
+* Gear with trtol=14, as in the staircase bench, which shares this converter, step and clock
 .option method=gear trtol=14
 
 .control

@@ -47,9 +47,9 @@ vin_supply vin_source 0 pwl(
 .tran 20p 480n 0 {step_max}
 
 .option klu
-* Gear with trtol=28: same codes, held input within 0.40 mV and power within 0.045 % of a 20 ps run (segments 0, 4, 7 at tt and ss_cold).
+* Gear with trtol=14: same codes, held input within 0.18 mV and power within 0.015 % of a 20 ps run (segments 0, 4, 7 at tt and ss_cold).
 * The trapezoidal rule rings at vrefp, a 29 ps pole of 5 ohm and 5.8 pF, and Gear at reltol=2e-3 lost convergence at a clock edge.
-.option method=gear trtol=28
+.option method=gear trtol=14
 
 .control
 set num_threads=1

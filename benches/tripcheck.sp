@@ -23,7 +23,7 @@ vmsb_force msb_force 0 {tap > 32 ? vdd : 0}
 * DC input, moved by the search between conversions
 vin_supply vin_source 0 dc {vtap_ideal}
 
-* Gear with trtol=14: at taps 16, 32 and 63 the trip point moved by one bisection step at most
+* The staircase's integration: at taps 16, 32 and 63 the trip point moved by one bisection step at most
 * against reltol=1e-4, a fifth of the agreement's margin, in a third of the time
 .option klu method=gear trtol=14
 

@@ -28,7 +28,7 @@ vin_supply vin_source 0 pwl({{input}})
 
 .tran 20p {{stop}} 0 1n
 .option klu
-* Gear with trtol=14, which kept the staircase's held input within 0.18 mV of a 20 ps run, a third of what the staircase's trtol=28 moves it
+* The staircase's integration, which keeps its held input within 0.18 mV of a 20 ps run
 .option method=gear trtol=14
 
 .control
