@@ -313,7 +313,7 @@ Preamp outputs loaded by their routing
 
    - the loads moved above the preamp, so that the two columns run from the loads through the quads to the latch, about 60 um: 2.64, 2.99, 3.00 and 2.40 ns;
    - a tail track between the pre_m and pre_p tracks in both quad channels, and stbb between them in the latch channel: 2.43, 2.77, 2.77 and 2.21 ns;
-   - the two columns 4.2 um apart instead of 1.4 um: 2.31, 2.63, 2.63 and 2.10 ns, and 2.005 to 2.63 ns at the 13 crossings (``signoff sim signoff/crossed.toml preamp --corner NAME``).
+   - the two columns 4.2 um apart instead of 1.4 um: 2.31, 2.63, 2.63 and 2.10 ns, and 2.005 to 2.63 ns at the 13 crossings (``signoff sim benches/crossed.toml preamp --corner NAME``).
 
    After the third change each output carried about 30 fF, 3.3 fF of it between them and 16.5 and 18.5 fF to tail_main, most of that inside the cross-quads, where every drain strip and its Metal2 stub run beside a source. The extracted units also have 1.87 um2 of drain area each, against the 1.045 um2 of the schematic. That layout slice signed off (``signoff run signoff/slice.toml``: DRC clean, LVS matched, resolve 3.41 ns, both planted faults caught), and the slice's offset sigma at ff_hot fell to 1.43 to 1.80 mV (30 samples at each of the three taps). It was not kept, for two reasons found in the converter benches:
 
@@ -420,7 +420,7 @@ Tap 1 at ss_cold lay near the edge of the budget within the sweep's resolution, 
 Crossed corners
 ---------------
 
-The locked corners cross process, temperature and supply in four fixed ways. ``signoff/crossed.toml`` adds 13 crossings that the specification's ranges allow, and the shortest bench of each block ran once at each of them with ``signoff sim signoff/crossed.toml BENCH --corner NAME``, outside CI. The configuration has no rows, so nothing in it is judged. The slice benches (preamp, resolve, decision) ran on the extracted slice, select on the schematic (its bench instantiates the selector, which the flat extracted slice does not contain), and the other blocks on their schematics.
+The locked corners cross process, temperature and supply in four fixed ways. ``benches/crossed.toml`` adds 13 crossings that the specification's ranges allow, and the shortest bench of each block ran once at each of them with ``signoff sim benches/crossed.toml BENCH --corner NAME``, outside CI. The configuration has no rows, so nothing in it is judged. The slice benches (preamp, resolve, decision) ran on the extracted slice, select on the schematic (its bench instantiates the selector, which the flat extracted slice does not contain), and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -537,8 +537,47 @@ Staircase integration against its row
         - same codes, held input within 0.179 mV (segment 7, ss_cold), power within 0.015 %
         - all 32 completed with every code right in the sign-off run of the clean-clone CI run of commit aa0daca; 16 had completed in a scratch configuration, whose other cell order gives other draws
         - used
+      * - Gear, trtol 28, 1 ns step
+        - same codes, held input within 0.398 mV (segment 7, ss_cold), power within 0.044 % (segment 0, ss_cold)
+        - all 32 completed with every code right in the clean-clone CI run of commit d96e7a0, but segment 2 at tt stopped there with 'timestep too small' at vrefn, 458 ns into the run
+        - refused
 
    Every trapezoidal setting failed at vrefp, where the 5 Ohm reference source drives 5.8 pF of cap_cmim. That pole lies at 29 ps, and the trapezoidal rule, which does not damp a pole far faster than its step, let the reference node ring until the step collapsed. Gear damps it. Gear at reltol 2e-3 failed in Newton convergence at a clock edge instead. Gear with trtol=14 loosens only the truncation-error control that sets the step, and keeps the Newton tolerances. It takes the time points of Gear at reltol 2e-3 (held inputs within 0.027 mV of it at tt and ss_cold) without its convergence failure. In the CI run of commit aa0daca the 64 segments took a median of 5.92 minutes each with eight runs side by side, against 9.87 with the earlier settings, and 379.9 CPU minutes in all against 624.7.
+
+Trtol 28 on the staircase
+   Doubling trtol again leaves the held input within the row's 0.5 mV of the 20 ps runs (table above) and takes 1,097 to 1,216 time points a segment against 1,632 to 1,666. Segment 4 at tt with trtol=14 and with trtol=28, run side by side with three other simulations on the machine, took 6.88 and 5.80 minutes, so a segment costs 0.84 of its earlier time. Both read codes 32 to 39, with held inputs within 0.148 mV of each other and power within 0.002 %. In the clean-clone CI run of commit d96e7a0 the 64 segments took 310.0 CPU minutes (a median 4.82) against 379.9, and the whole CI run 65.1 minutes, but segment 2 at tt stopped with 'timestep too small' at vrefn 458 ns into the run, 23 ns after the last hold edge, so the staircase rows got no value there and CI failed. The node that failed carries the 29 ps pole that stopped the trapezoidal settings, and the run was not analysed further. The setting was refused, and the staircase is back at trtol=14, with which all 64 segments completed in two CI runs.
+
+Trip check integration
+   The trip check ran at reltol=1e-4 with the trapezoidal rule, 9.3 to 9.6 CPU minutes a tap in the CI run of commit aa0daca. Its row allows 1.25 mV, and the worst tap there was 0.31 mV, so a setting may move a trip point by a fraction of the 0.94 mV left. Three settings were run at tt (``signoff sim`` of a scratch copy of the bench, one run a tap, four to seven simulations on the machine):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Taps
+        - Trip point against the run of commit aa0daca
+        - Held input and tap node moved
+        - CPU minutes a tap
+      * - Gear, reltol=1e-4, trtol=14
+        - 16, 32
+        - the same at both
+        - 0.01 mV
+        - 10.8 to 11.1
+      * - trapezoidal, reltol=3e-4
+        - 63
+        - the same
+        - 0.01 mV
+        - 7.1
+      * - Gear, default reltol, trtol=14 (the staircase's earlier setting)
+        - 16, 32, 63
+        - the same at tap 16, one bisection step (0.2 mV) at taps 32 and 63
+        - up to 0.14 mV
+        - 3.1 to 4.4
+
+   The last setting is used, because it moves a trip point by one bisection step at most, about a fifth of the margin, and takes a third of the time. trip_error_mv at the three taps was 0.38, 0.41 and 0.22 mV with it, against 0.31, 0.22 and 0.28 mV. The default reltol had made slice 0's decision look non-monotonic with the trapezoidal rule (see "Integration tolerance"). With Gear the bench still checks every decision again after the run, and a decision that changed after it was read prints 1000 mV.
+
+Model's converter runs side by side
+   The model's converter block took 6.6 to 8.0 of its 9.2 to 10.9 CPU minutes a corner, in two runs one after the other, and the narrow-pair fault reruns the model at four corners after every row has run, which took 12.5 minutes of wall time at the end of the CI run of commit aa0daca. The six level conversions are now two runs of three, codes 16.5, 31.5 and 32.5, and 47.5, 63.5 and 32.5, and the model runs two decks at a time (``--jobs 2``). At tt the parameters and figures equal those of that CI run (held errors within 5 uV, the kick at code 47.5 within 0.1 mV, DNL 0.6077 LSB and INL 0.5993 LSB in both), and the block simulations took 7.6 minutes of wall time and 11.6 CPU minutes, against 10.4 and 10.3. In the CI run of commit d5406b9 they took 5.8 to 8.6 minutes of wall time and 8.85 to 10.37 CPU minutes a corner, and the fault's reruns at the end took 6.1 minutes.
 
 Model
 -----
@@ -736,6 +775,8 @@ In the CI run of commit aa0daca (``tripcheck`` at tt, one run a tap) every tap m
 
 The converter's trip points are known to 0.2 mV, the width of the final interval. The model's kick share is 0.005, so its systematic term is almost all held error, and it still follows the converter at taps 1, 31, 33 and 63 within 0.28 mV. The code-dependent part of the LSB-strobe kick stays below that.
 
+The trip check now integrates with Gear and trtol=14 (see "Trip check integration" under "Bench time"). In the CI run of commit d5406b9 trip_error_mv was 0.17, 0.25, 0.38, 0.21, 0.41, 0.05, 0.08 and 0.22 mV at taps 1, 8, 16, 31, 32, 33, 48 and 63, every tap within the 1.25 mV agreement, with the converter's transient taking 3.3 to 3.6 CPU minutes a tap.
+
 Tap swap at the slow corner
 ---------------------------
 
@@ -761,3 +802,35 @@ Tap swap at the slow corner
      - 4.20 ns
 
 The residue is close to the 3.4 mV that the extracted 3.19 ns time constant predicts. The model takes it from its own swap block at every corner and carries it into the SNDR. Staircase segment 4 at ss_hot with a 55 % clock, the conversion of code 32 after code 31 included, ran only with the first trapezoidal setting of "Staircase integration against its row", later refused, in a scratch configuration that is not committed. Its four mismatch samples read every code right, with the held input 0.90 to 1.63 mV below the centres. It was not run again with Gear and trtol=14.
+
+Conversion control logic
+------------------------
+
+``rtl/emeref_ctrl.sv`` registers d0 at the rising edge, 2.5 to 7.5 ns after it is valid, and the LSB thermometer with the aligned MSB at the next falling edge, 2.5 to 7.5 ns after d1 to d31 are valid. The encoder takes the majority of each LSB bit and its two neighbours, with 1 below d1 and 0 above d31, and counts the ones. The code register and the 32-bit scan register load at the rising edge. test_en and msb_force are registered at the falling edge, the instant at which the sampler holds, so a forced MSB changes before the select lines of the conversion that it belongs to move. Every register resets asynchronously to 0. There is no reset synchroniser, because both clock edges are used, so rst_n must be released by your logic a few ns after a rising edge.
+
+The logic bench (``python3 -m emeref.logic``) runs two Icarus benches. ``emeref/vectors.py`` writes the raw bits and the expected outputs from the model's ladder and slice assignment, with an ideal ladder and a fixed-seed draw of 2 mV offset a slice and 1 % segment spread. It writes four sets: the 64 code centres up and down, the model's full-scale sine (443 of its 4096 codes differ from the ideal transfer), 200 words with one bubble and 200 with two, and 33-clock test-mode reads at the centres of codes 12 and 45 with msb_force_pin at 0 and at 1, plus two reads of bubbled words. A Python reference of the encoder, written from its rule, gives the expected codes. ``benches/logic/emeref_ctrl_tb.sv`` drives d with the macro's timing, with d0 unknown from 3 to 20 ns after each falling edge and d1 to d31 unknown for 20 ns after each rising edge, so that a register that samples outside the valid window reads x. It runs every set at 45 % and 55 % duty and checks code, scan_out, test_en and msb_force before every clock edge, 79,680 checks. ``benches/logic/reset_tb.sv`` drives every data input to x and then z with reset low and the clock running, and checks all nine output bits every 5 ns (162 checks).
+
+With ``signoff sim signoff/emeref.toml logic --corner tt``, and in the CI run of commit d5406b9, both print 0 failures and 0 unknown outputs. The planted fault (``tests/faults/majority_window.patch``, the window moved to bits i, i+1 and i+2) gives 18,678 failures. Copies of the RTL with one deliberate error each, not committed, showed what the bench catches: 11 of 13 were caught (d0 taken at the falling edge, the LSB bits taken at the rising edge, the code presented at the falling edge, reloading while shifting, the scan order reversed, msb_force outside test mode, the padding swapped or zero, test_en taken at the rising edge, the corrected bits loaded into the scan register). Two were not caught. Without the MSB alignment, d0 taken straight into the code at the falling edge gives the same results in a simulation without delays, because d0 holds until the next MSB decision. The alignment buys timing margin, which the flow checks. A synchronous reset of the code register also passes, because the reset test counts unknown outputs and the architecture names no reset values.
+
+OpenROAD flow
+-------------
+
+``flow/run.py`` runs the kit's stock OpenROAD flow scripts (ihp-sg13g2) on emeref_ctrl, stage by stage in the run folder, with one thread and the detailed router's seed fixed. The flow repairs both the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corners with a hold margin of 0.1 ns. The script then times the routed design in one OpenSTA session a corner, with the flow's extracted parasitics, propagated clocks and a derate of 0.95 early and 1.05 late, and reads the derate back from the session's own constraints. It takes the routing violations from the detailed router's last count and checks them against its DRC report.
+
+``flow/constraint.sdc`` puts the clock's fall at 22.5 ns (45 % duty) and adds 5 ns of setup uncertainty from fall to rise and of hold uncertainty from rise to fall, so every half-cycle path is checked at the worse end of the 45 to 55 % duty range. d0 arrives 20 ns after the fall and d1 to d31 20 ns after the rise. The tester and system pins arrive 2 to 10 ns after the rise, code and scan_out must leave 10 ns before the next rise, and test_en and msb_force must reach the steering within 3 ns of the fall, ahead of the earliest MSB strobe (3.19 ns at a crossed fast and cold corner).
+
+With ``signoff sim signoff/emeref.toml flow --corner tt``, and with the same figures in the CI run of commit d5406b9, the die is 156 x 156 um at 55 % utilisation with 581 cells (73 flip-flops, 41 clock inverters and 25 clock buffers among them) and 682 fill cells. The router reports 0 violations, and the worst slacks are 1.881 ns (setup) and 0.394 ns (hold) at the slow corner, and 2.525 ns and 0.164 ns at the fast corner. The run took 3.8 CPU minutes on an idle machine and 5.5 with about eight other runs. Two runs gave the same database at every step. The GDS is written, but neither KLayout DRC nor LVS of the logic was run, and both corners use the flow's one nominal extraction, so the 5 % derate is the only wire margin.
+
+Flow design failures
+^^^^^^^^^^^^^^^^^^^^
+
+Clock fall moved to 25 ns after global routing
+   The flow's reference-period step (``write_ref_sdc.tcl``) defines the clock again from its period alone, which put the fall back at 25 ns for detailed routing, the final report and ``6_final.sdc`` without a warning. ``flow/restore_clock.tcl`` reads the project's constraints again after global routing, and the timing sessions read ``flow/constraint.sdc`` itself.
+
+Clock root over its fanout limit
+   With a buffer distance of 100 um the clock tree's root drove 16 loads against the Liberty limit of 8. CTS_BUF_DISTANCE of 50 cleared it, and the timing script prints the slew, capacitance and fanout violations at both corners (0 and 0).
+
+Acquisition at ss_hot against a 20 ps run
+-----------------------------------------
+
+The acquisition bench alternates codes 0 and 63 with a 45 % clock. At ss_hot, with a 20 ps maximum step, the second conversion after each step read the right code with its held input +2.28 mV (code 0) and -6.50 mV (code 63) from the centre. The bench's Gear integration with trtol=14 gave +2.55 and -6.87 mV, 0.37 mV further out (``signoff sim signoff/emeref.toml acquisition --corner ss_hot``, extracted slice, 5.2 minutes). The circuit itself therefore leaves 0.52 LSB after two conversions at ss_hot, against the 0.5 LSB of the design review, and the miss is on the pending list. No change to the sampler or the hold node has been tried for it.

@@ -36,7 +36,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The test-mode shift register is reloaded at every conversion, so with shift_en high for 32 clocks scan_out shows d0 of 32 conversions and never d1 to d31.
      - moderate
      - Load only while shift_en is low. A read takes 33 clocks with the input and msb_force_pin held.
-     - Not built yet. The conversion control logic and its bench are on the pending list.
+     - The logic bench (``signoff sim signoff/emeref.toml logic``) makes 33-clock test-mode reads at the centres of codes 12 and 45 with msb_force_pin at 0 and at 1, and two more of bubbled words, and compares scan_out before every clock edge with the raw bits that the model writes. It printed 0 failures in the CI run of commit d5406b9. A copy of the logic that reloads while shifting failed it (design notes, "Conversion control logic").
    * - 6
      - The reference source impedance was not stated, and the ladder current makes the transfer depend on it. At 250 uA through 50 Ohm per pin, T1 and T63 move by 11.7 mV.
      - serious
@@ -46,7 +46,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The track phase has no margin. At 2.9 pF through 1.2 kOhm a full-scale step needs 16.9 ns against a 17 ns track, and a 45 % clock leaves 1 LSB behind.
      - serious
      - Duty cycle 45 to 55 %. d2 set at ss_hot just above the LSB decision. Hold node at most 5 pF, a one-code step within 0.2 LSB in the shortest track and a full-scale step within 0.5 LSB in two conversions.
-     - Sampler bench: one-code residue at most 0.135 LSB and full-scale residue at most 0.125 LSB after two tracks of 17 ns. Acquisition bench, codes 0 and 63 in turn at ss_cold with a 45 % clock: with a full-scale step at every conversion all 8 codes are wrong (code 0 reads 3, code 63 reads 58), as the finding predicted. With each code held for two conversions the second conversion is always right, at most 0.26 LSB from the centre, which is the two-conversion rule of the datasheet. On the extracted slice with the ten-cell d2 and Gear integration, the second conversion is right at ss_cold (0.31 LSB from the centre) and at ss_hot (0.54 LSB, over the 0.5 LSB budget, on the pending list).
+     - Sampler bench: one-code residue at most 0.135 LSB and full-scale residue at most 0.125 LSB after two tracks of 17 ns. Acquisition bench, codes 0 and 63 in turn at ss_cold with a 45 % clock: with a full-scale step at every conversion all 8 codes are wrong (code 0 reads 3, code 63 reads 58), as the finding predicted. With each code held for two conversions the second conversion is always right, at most 0.26 LSB from the centre, which is the two-conversion rule of the datasheet. On the extracted slice with the ten-cell d2 and Gear integration, the second conversion is right at ss_cold (0.31 LSB from the centre) and at ss_hot, where a run with a 20 ps maximum step puts it 0.52 LSB from the centre, over the 0.5 LSB budget and on the pending list (design notes, "Acquisition at ss_hot against a 20 ps run").
    * - 8
      - The resolve row judges only a time, so a wrong decision can pass. With the select lines swapped and MSB 0, the slice meets about -400 mV of overdrive and decides faster.
      - moderate
@@ -106,7 +106,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The staircase's integration was held to 0.1 mV of a 20 ps run, a sixtieth of the 6.25 mV margin of a code centre, and that kept CI at three times its aim.
      - serious
      - Choose the settings against the row's own margin: the same codes, the held input within 0.5 mV and power within 0.1 % of a 20 ps run on segments 0, 4 and 7 at tt and ss_cold, and all 32 mismatch runs completed.
-     - Five settings were tried (design notes, "Staircase integration against its row"). Every trapezoidal setting stopped at vrefp, a 29 ps pole of the 5 Ohm source and 5.8 pF, in a mismatch run or at ss_cold, and Gear at reltol 2e-3 lost convergence at a clock edge at ss_cold. Gear with trtol=14 kept the codes, the held input within 0.179 mV and power within 0.015 %, and all 32 mismatch runs completed with every code right in the sign-off run of the clean-clone CI run of commit aa0daca. The staircase and acquisition benches and the model's converter block use it. In that run the staircase took 379.9 CPU minutes, a median 5.92 a segment, against 624.7 before, and the whole CI run 88.6 minutes on 8 cores with the model and the trip check added, against 91.1 without them. The 70 minutes of the plan and the 30 of the specification are still missed, and on the pending list.
+     - Six settings were tried (design notes, "Staircase integration against its row"). Every trapezoidal setting stopped at vrefp, a 29 ps pole of the 5 Ohm source and 5.8 pF, in a mismatch run or at ss_cold, and Gear at reltol 2e-3 lost convergence at a clock edge at ss_cold. Gear with trtol=14 kept the codes, the held input within 0.179 mV and power within 0.015 %, and all 32 mismatch runs completed with every code right in the sign-off run of the clean-clone CI run of commit aa0daca. The staircase and acquisition benches, the model's converter block and the trip check use it. In that run the staircase took 379.9 CPU minutes, a median 5.92 a segment, against 624.7 before. Gear with trtol=28 kept the codes and the held input within 0.398 mV, but stopped one typical segment at vrefn in the CI run of commit d96e7a0, so it was refused. The CI run of commit d5406b9 took 81.2 minutes on 8 cores with the logic and the flow added. The 70 minutes of the plan and the 30 of the specification are still missed, and on the pending list.
    * - 19
      - The plan read the staircase's held-input error as a kick of 0.1 mV for each slice that reads 1, which would move tap 31 by 3 mV.
      - serious
@@ -121,7 +121,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The trip check and the staircase cost more at CI's load than the plan allowed.
      - moderate
      - Each trip-check bisection in one transient that stops after each decision and resumes; every bench budgeted from a timed run with eight runs side by side.
-     - ``benches/tripcheck.sp`` runs the warm-up and five bisection steps in one transient. In the CI run of commit aa0daca a tap took a median of 10.4 CPU minutes (82.8 for the eight taps) with eight runs on the machine, against 7, and the model's block simulations 9.2 to 10.9 CPU minutes a corner, against 4. Both are over their budgets and on the pending list, with the CPU table in the README.
+     - ``benches/tripcheck.sp`` runs the warm-up and five bisection steps in one transient. In the CI run of commit aa0daca a tap took a median of 10.4 CPU minutes (82.8 for the eight taps) with eight runs on the machine, against 7, and the model's block simulations 9.2 to 10.9 CPU minutes a corner, against 4. The trip check now integrates with Gear and trtol=14, which moved a trip point by one bisection step at most against reltol=1e-4, and took 3.3 to 3.6 CPU minutes of ngspice a tap in the CI run of commit d5406b9 (39.6 minutes for the eight runs in the CPU table). The model runs its converter decks two at a time, which took the narrow-pair fault's reruns at the end of CI from 12.5 to 6.1 minutes of wall time. The model is still over its CPU budget (design notes, "Bench time"), with the CPU table in the README.
    * - 22
      - The preamps recover too slowly after a tap swap at the slow corner with a short low phase.
      - moderate

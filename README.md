@@ -1,6 +1,6 @@
 # emeref
 
-emeref is a 6-bit, 20 MS/s flash ADC hard macro on IHP SG13G2. It digitizes the sensed output voltage of a buck converter inside a digital control loop, so it is built to ship untrimmed with no missing codes. A midpoint comparator decides the MSB after the falling clock edge, and the MSB then switches one half of the reference ladder onto 31 LSB comparators that see the same held input. The converter needs 32 comparator slices instead of the 63 of a plain flash, at the cost of half a clock of latency.
+emeref is a 6-bit, 20 MS/s flash ADC hard macro on IHP SG13G2. It digitizes the sensed output voltage of a buck converter inside a digital control loop, so it is built to ship untrimmed with no missing codes. A midpoint comparator decides the MSB after the falling clock edge, and the MSB then switches one half of the reference ladder onto 31 LSB comparators that see the same held input. The converter needs 32 comparator slices instead of the 63 of a plain flash, at the cost of half a clock of latency. The conversion control logic aligns the MSB, removes bubbles and gives a tester the raw comparator bits. The datasheet is `doc/datasheet.rst`.
 
 ```
  vin --[1k]--> sampler --vhold--+--> slice 0  (T32, T32) --d0--> steer --sel, selb--+
@@ -9,27 +9,13 @@ emeref is a 6-bit, 20 MS/s flash ADC hard macro on IHP SG13G2. It digitizes the 
             |  stb_msb, stb_lsb +--> slice 31 (T31, T63) --d31--------------------->|
  vrefp, vrefn --> ladder T1..T63 --> tlo, thi of every slice
  vddh --> bias --vbias--> preamp tails
+                                   d[31:0] --> emeref_ctrl --> code[5:0], scan_out
+           test_mode, msb_force_pin, shift_en --> emeref_ctrl --> test_en, msb_force --> steer
 ```
-
-Code n has its centre at 0.2 V + (n + 0.5) x 12.5 mV. Slice 0 sets transition 32, and LSB slice j sets transitions j and 32 + j. The output code is 32 x d0 plus the number of LSB slices that read 1, after a majority of three neighbours.
-
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| vin | input | analog input, 0.2 to 1.0 V, driven through 1 kOhm |
-| vrefp, vrefn | input | ladder references, 1.0 V and 0.2 V, driven through 5 Ohm |
-| clk | input | 20 MHz conversion clock, 45 to 55 % duty, hold at the falling edge |
-| test_en, msb_force | input | test mode: the select lines follow msb_force instead of slice 0 |
-| d0 | output | MSB, valid 20 ns after the falling edge |
-| d1 to d31 | output | LSB thermometer, valid 20 ns after the rising edge |
-| vdd | supply | 1.2 V (1.08 to 1.32 V), every block but the preamps |
-| vddh | supply | 3.3 V (3.0 to 3.6 V), preamps and bias |
-| vss | supply | ground |
 
 ## Results
 
-The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. The rows below come from one run of `bash .ci/run` on a clean clone of commit aa0daca, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` side by side and ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the converter, with 88 tests passed. The linearity rows come from the model, fed by its own block simulations of the extracted slice and the schematic blocks at each corner. The conversion control logic and the datasheet do not exist yet.
+The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every row below comes from one run of `bash .ci/run` on a clean clone of commit d5406b9, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` side by side. Both ended SIGNOFF PASS, with 100 tests passed and all four planted faults caught. The linearity rows come from the model, fed by its own block simulations of the extracted slice and the schematic blocks at each corner. signoff's own tables say "on the schematic" for the converter's rows, because the converter's configuration is of kind models, but each run's cell file holds the slice as extracted by Magic. The datasheet (`doc/datasheet.rst`) gives the same figures for a user, with the pins, the timing and the test-mode procedure.
 
 | Row | Result | Limit | Run | Netlist | State |
 |---|---|---|---|---|---|
@@ -48,8 +34,13 @@ The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and e
 | missing_codes | 0 at every corner | 0 | same run | model, from the extracted slice | met |
 | inl_3sigma_second_seed, dnl_3sigma_second_seed (own rows) | INL 0.590 LSB, DNL 0.606 LSB at ff_hot | 0.75 LSB, 0.9 LSB | same run, model seed 2 | model, from the extracted slice | met |
 | sndr | 35.64 dB at ss_hot (35.64 to 36.19 dB), three sigma below the mean over 100 trials; means 36.37 to 36.87 dB | 36 dB | same run | model, from the extracted slice | missed (stretch), on the pending list |
-| trip_agreement | 0.31 mV at tap 16 (0.03 to 0.31 mV over taps 1, 8, 16, 31, 32, 33, 48, 63) | 1.25 mV | same run, tt, one run a tap | model against the whole converter with the extracted slice | met |
-| logic and flow rows | not measured, the control logic is not written | | | | pending |
+| trip_agreement | 0.41 mV at tap 32 (0.05 to 0.41 mV over taps 1, 8, 16, 31, 32, 33, 48, 63) | 1.25 mV | same run, tt, one run a tap | model against the whole converter with the extracted slice | met |
+| logic_bench | 0 failures in 79,680 checks (four vector sets from the model at 45 and 55 % duty) | 0 | same run, `logic` | RTL in Icarus | met; the planted majority-window fault gives 18,678 failures and is caught |
+| logic_reset | 0 unknown or floating outputs in 162 checks | 0 | same run, `logic` | RTL in Icarus | met |
+| flow_violations | 0 | 0 | same run, `flow` | emeref_ctrl routed by the stock OpenROAD flow | met |
+| flow_derate | 5 % | 5 % | same run | same | met |
+| setup_slow, hold_slow | 1.881 ns, 0.394 ns | 0 ns | same run, slow Liberty (1.08 V, 125 C) | same, with extracted parasitics | met |
+| setup_fast, hold_fast | 2.525 ns, 0.164 ns | 0 ns | same run, fast Liberty (1.32 V, -40 C) | same, with extracted parasitics | met |
 
 The model's comparator noise is an estimate from .noise of the preamp in the extracted slice, from the model runs of the same `signoff run signoff/emeref.toml`: 139 uV rms at tt and 181 uV rms at ss_hot, input-referred.
 
@@ -60,42 +51,43 @@ The design benches that no row reads give these figures, each from one `signoff 
 | Converter trip points at taps 1, 31, 32, 33 and 63, stepping up and down, against the tap node | -0.36 to +0.35 mV at tt, -0.67 to +0.27 mV at ss_cold; every sweep monotonic | 0.9 mV | `trippoint --corner tt,ss_cold --at center_mv=0` (0.5 mV steps; tap 1 at ss_cold again in 0.1 mV steps) | extracted slice |
 | Held input before the LSB strobe against before the MSB strobe (tap swap) | 0.088 mV | 0.5 mV | `kick --corner tt` | extracted slice |
 | Step of vhold at the MSB strobe and at the LSB strobe | 0.61 mV and 3.67 mV | none; the trip points carry their effect | `kick --corner tt` | extracted slice |
-| Held input of the second conversion after a full-scale step, 45 % clock | 0.31 LSB at ss_cold, 0.54 LSB at ss_hot; every second conversion reads the right code | 0.5 LSB | `acquisition --corner ss_cold,ss_hot` | extracted slice |
+| Held input of the second conversion after a full-scale step, 45 % clock | 0.31 LSB at ss_cold; 0.52 LSB at ss_hot in a run with a 20 ps maximum step (0.55 LSB with the bench's integration); every second conversion reads the right code | 0.5 LSB | `acquisition --corner ss_cold,ss_hot` | extracted slice |
 | Preamp residue at the LSB strobe after a half-range tap swap, 55 % clock | +2.44 mV (T1 to T33) and -3.04 mV (T63 to T31) at ss_hot, input-referred, 0.24 LSB at worst; the model carries it into SNDR | none; the time constant's 2 ns budget would remove most of it | `swap --corner ss_hot --at duty=0.55` | extracted slice |
 | Preamp output time constant | 2.57 to 3.19 ns at the four locked corners; 2.10 to 2.63 ns with the preamp outputs rerouted, a layout not kept because it slowed the hold node | 2 ns | `preamp` at each locked corner | extracted slice |
 | Slice 0's preamp output at its strobe against its settled value, and d1 | within 0.19 mV (input-referred); d1 4.69 to 7.89 ns, 1.8 to 2.5 time constants | 0.9 mV of systematic shift; d1 at least three time constants | `msbstep` at each locked corner | extracted slice |
-| Blocks at 13 crossed corners (`signoff/crossed.toml`, outside CI) | every block works; preamp gain 4.84 at one crossing, sampler pedestal change 1.13 mV at two, preamp time constant 2.45 to 3.18 ns at all | gain 5, 1 mV, 2 ns | one run of each block's shortest bench at each crossing | extracted slice for preamp, resolve and decision, schematic for the rest |
+| Blocks at 13 crossed corners (`benches/crossed.toml`, outside CI) | every block works; preamp gain 4.84 at one crossing, sampler pedestal change 1.13 mV at two, preamp time constant 2.45 to 3.18 ns at all | gain 5, 1 mV, 2 ns | one run of each block's shortest bench at each crossing | extracted slice for preamp, resolve and decision, schematic for the rest |
 
-The staircase at tt is plotted in `doc/staircase_tt.png`, made by `tools/plot_staircase.py` from the eight tt segment records of a sign-off run of the first cut, before the slice was drawn.
+The datasheet's plots in `doc/` (the staircase at tt with its held error, DNL and INL from the model at ff_hot, the offset histogram at ff_hot and the slice layout) were made by `make plots` from the sign-off run of the same CI run.
 
 ## Simulation time
 
-The clean-clone CI run of commit aa0daca took 88.6 minutes on 8 cores, against the plan's 70 minutes and the specification's aim of 30, with 590.3 CPU minutes of simulation against 240. The earlier run of commit 4196cbf, without the model and the trip check, took 91.1 minutes and 695.8 CPU minutes. The staircase now integrates with Gear and trtol=14, chosen against 20 ps runs with the tolerance of its row (design notes, "Staircase integration against its row"), and costs 0.61 of its earlier time. The model and the trip check are both over their budgets, and the model's fault reruns it at four corners. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The fault runs are not in it: the narrow-pair fault reran the model at four corners in 12.5 minutes of wall time at the end of the run. From the CPU total, CI would take about 110 minutes on 6 cores and would not fit its 120 minutes on 5 or fewer (an estimate, not a run).
+The clean-clone CI run of commit d5406b9 took 81.2 minutes on 8 cores (74.1 minutes in the converter's rows, 6.1 in its planted faults), against the plan's 70 minutes and the specification's aim of 30, with 600.8 CPU minutes in all. The staircase rows take three quarters of it. The earlier runs took 88.6 minutes (commit aa0daca, without the logic and the flow) and 65.1 minutes (commit d96e7a0, whose staircase at trtol=28 stopped one typical segment at vrefn, so its rows failed). Since commit aa0daca the trip check integrates with Gear and trtol=14, at a third of its earlier cost, and the model runs its converter decks two at a time, which brought the narrow-pair fault's reruns at the end of CI from 12.5 to 6.1 minutes (design notes, "Bench time"). The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The model runs two simulations at a time, so its CPU minutes come from its own log. In this run the 64 staircase segments took a median of 6.91 minutes against 5.92 in the run of commit aa0daca, with the same deck and netlists, so the machine's speed under load varies by about a sixth between runs.
 
 | Row or check | Runs | CPU minutes | Budget (plan, eight runs side by side) |
 |---|---|---|---|
-| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 379.9 (median 5.92 a run) | 288 (4.5 a run) |
-| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 44.7 (median 0.11 a run) | 42 (0.1 a run) |
-| resolve, converter configuration | 8 | 4.1 | 19, with the slice's and its faults |
-| resolve, slice configuration | 8 | 8.5, its two planted faults not counted | |
-| trip history | 4 | 14.5 (median 3.78 a run) | 14 |
-| model (four corners and the second seed at ff_hot) | 5 | 55.7 (median 11.5 a run) | 32 with its fault (4 a run) |
-| tripcheck (eight taps) | 8 | 82.8 (median 10.4 a run) | 56 (7 a run) |
-| logic, flow | | not built | 15, with the slice layout |
-| total of the runs | 517 | 590.3 | 470 |
+| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 443.8 (median 6.91 a run) | 288 (4.5 a run) |
+| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 33.0 (median 0.07 a run) | 42 (0.1 a run) |
+| resolve, converter configuration | 8 | 2.5 | 19, with the slice's and its faults |
+| resolve, slice configuration | 8 | 8.6, its two planted faults not counted | |
+| trip history | 4 | 10.3 (median 2.62 a run) | 14 |
+| model (four corners and the second seed at ff_hot) | 5 | 47.9 in its block simulations (8.85 to 10.37 a run, 5.8 to 8.6 minutes of wall time), and 41.1 minutes of wall time in all | 32 with its fault (4 a run) |
+| tripcheck (eight taps) | 8 | 39.6 (median 5.59 a run, 3.3 to 3.6 of it in the converter's transient) | 56 (7 a run) |
+| logic | 1 | 0.1 | 15, with the slice layout and the flow |
+| flow | 1 | 4.1 | |
+| total of the runs | 519 | 574.5 of wall time, with the model's second simulations not counted | 470 |
 
 ## Getting started
 
-You need the tools of the chip machine image (xschem, Magic, KLayout, ngspice with the IHP OSDI models, the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command builds the netlists, the slice layout and the Python environment, and runs the eight segments of the staircase on transistors at the typical corner, one segment a core. It prints a summary for each segment and then a table of all 64 centres with the code read and the held input's error in mV. On 8 cores it took 10.5 minutes (59 CPU minutes, with two other simulations on the machine), measured on the slice layout before its routing was made symmetric. The second runs the tests of the Python decoder, the centre table, the model, its block simulations and the trip check.
+You need the tools of the chip machine image (xschem, Magic, KLayout, ngspice with the IHP OSDI models, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command builds the netlists, the slice layout and the Python environment, and runs the eight segments of the staircase on transistors at the typical corner, one segment a core. It reports each segment as it ends, with its wrong codes, its largest held-input error and its power, and then prints a table of all 64 centres with the code read and the held input's error in mV. The second runs the tests of the Python decoder, the centre table, the model, its block simulations, the trip check and the logic bench's vectors.
 
 ```
 make staircase
 make test
 ```
 
-One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The model runs its block simulations and its Monte Carlo at one corner with `signoff sim signoff/emeref.toml model --corner ff_hot`, and leaves its parameters in `model_parameters.json` in its run folder, where `python -m emeref.model FILE` evaluates them again without simulating. The trip check runs one tap with `signoff sim signoff/emeref.toml tripcheck --corner tt --at tap=31`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep, trippoint) are run this way, and their results are in the design notes. `make layout` draws the slice, and `signoff run signoff/slice.toml` signs it off alone. `signoff/crossed.toml` holds 13 crossed corners (for example fast and cold, or slow transistors with fast passives) for the same design benches, run with `signoff sim signoff/crossed.toml BENCH --corner NAME` and never in CI. It has no rows, so nothing in it is judged.
+One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The model runs its block simulations and its Monte Carlo at one corner with `signoff sim signoff/emeref.toml model --corner ff_hot`, and leaves its parameters in `model_parameters.json` in its run folder, where `python -m emeref.model FILE` evaluates them again without simulating. The trip check runs one tap with `signoff sim signoff/emeref.toml tripcheck --corner tt --at tap=31`. The conversion control logic runs its bench and reset test with `signoff sim signoff/emeref.toml logic --corner tt`, and the OpenROAD flow with `signoff sim signoff/emeref.toml flow --corner tt`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep, trippoint) are run this way, and their results are in the design notes. `make layout` draws the slice, and `signoff run signoff/slice.toml` signs it off alone. `benches/crossed.toml` holds 13 crossed corners (for example fast and cold, or slow transistors with fast passives) for the same design benches, run with `signoff sim benches/crossed.toml BENCH --corner NAME` and never in CI. It has no rows, so it is not a sign-off configuration.
 
-`bash .ci/run` installs the Python packages into `build/venv`, builds every netlist and the slice layout, runs the tests and both sign-off configurations side by side (`signoff/slice.toml` and `signoff/emeref.toml`, with their logs in `build/logs`), and prints the pending list.
+`bash .ci/run` installs the Python packages into `build/venv`, builds every netlist and the slice layout, runs the tests and both sign-off configurations side by side (`signoff/slice.toml` and `signoff/emeref.toml`, with their logs in `build/logs`), and prints the pending list. After it, `make plots` draws the datasheet's plots into `doc/` from the sign-off run in `build/signoff/emeref`.
 
 ## Sign-off
 
@@ -108,9 +100,11 @@ The project needs the `signoff` command of the machine image. It runs every benc
 | xschem | leaf cells (sampler, ladder, slice and its parts, bias, clockgen, steer) and the project's MOS symbols, which carry junction areas |
 | layout | Magic script of the slice and the step that adds the EXTBlock layer to its GDS |
 | spice | the converter, hand-written above the leaf cells |
-| benches | ngspice testbenches and the shared bench network, and under benches/model the deck templates of the model's block simulations |
-| emeref | Python measurement code: the staircase decoder and the centre table, the model (`model.py`) with its block simulations (`blocks.py`), and the trip check (`tripcheck.py`) |
+| benches | ngspice testbenches and the shared bench network, under benches/model the deck templates of the model's block simulations, under benches/logic the SystemVerilog benches of the control logic, and the crossed corners |
+| rtl | the conversion control logic emeref_ctrl in SystemVerilog |
+| flow | the OpenROAD flow script of emeref_ctrl, its configuration, constraints and timing script |
+| emeref | Python measurement code: the staircase decoder and the centre table, the model (`model.py`) with its block simulations (`blocks.py`), the trip check (`tripcheck.py`), and the logic bench (`logic.py`) with its vectors from the model (`vectors.py`) |
 | tests | tests and their cases, and the planted faults under tests/faults |
-| tools | generator of the ladder schematic, plots of the staircase and the layout, the CPU table of a sign-off run, and the comparison of staircase records against a reference run |
+| tools | generator of the ladder schematic, the datasheet's plots (staircase, linearity, offset, layout), the CPU table of a sign-off run, and the comparison of staircase records against a reference run |
 | signoff | sign-off configurations of the converter and the slice, locked limits and the pending list |
-| doc | design review and design notes |
+| doc | datasheet, design review and design notes, and the plots |
