@@ -59,11 +59,12 @@ test: $(PYTHON)
 
 # Report each segment as it ends, print the centre table even when a segment fails, then return the failure
 staircase: netlists layout $(PYTHON)
-	@rm -rf $(STAIRCASE_RUNS) && mkdir -p $(dir $(STAIRCASE_RUNS))
-	$(PYTHON) -m emeref.centres --watch $(STAIRCASE_RUNS)/spec/staircase tt & watcher=$$!; \
+	@rm -rf $(STAIRCASE_RUNS) $(STAIRCASE_RUNS).done && mkdir -p $(dir $(STAIRCASE_RUNS))
+	$(PYTHON) -m emeref.centres --watch $(STAIRCASE_RUNS).done $(STAIRCASE_RUNS)/spec/staircase tt & watcher=$$!; \
 	signoff sim signoff/emeref.toml staircase --corner tt --at segment=0,1,2,3,4,5,6,7 --samples 0 -j $(JOBS) --out $(STAIRCASE_RUNS) > $(STAIRCASE_RUNS).log 2>&1; \
 	status=$$?; \
-	kill $$watcher 2>/dev/null; \
+	touch $(STAIRCASE_RUNS).done; \
+	wait $$watcher; \
 	cat $(STAIRCASE_RUNS).log; \
 	$(PYTHON) -m emeref.centres $(STAIRCASE_RUNS)/spec/staircase tt || exit 1; \
 	exit $$status

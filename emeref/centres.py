@@ -55,11 +55,16 @@ def segment_summary(post_log):
     return ", ".join(f"{name} {figures[name]}" for name in ("codes_wrong", "hold_error_mv", "power_mw") if name in figures)
 
 
-def watch(folder, corner, poll_seconds=10):
-    """Print each segment as its post-processing ends, until all have ended."""
+def watch(folder, corner, poll_seconds=10, done_file=None):
+    """Print each segment as its post-processing ends.
+
+    Stops once every segment is reported, or after one last pass once done_file exists, so that a
+    segment whose run failed is reported as such.
+    """
     started = time.time()
     reported = set()
     while len(reported) < SEGMENTS:
+        last = done_file is not None and os.path.exists(done_file)
         for segment in range(SEGMENTS):
             if segment in reported:
                 continue
@@ -68,11 +73,16 @@ def watch(folder, corner, poll_seconds=10):
                 if os.path.isfile(post_log):
                     # the post writes its figures last, so wait for them
                     summary = segment_summary(post_log)
-                    if summary.startswith("no ") and time.time() - os.path.getmtime(post_log) < 30:
+                    if summary.startswith("no ") and not last and time.time() - os.path.getmtime(post_log) < 30:
                         continue
                     reported.add(segment)
                     minutes = (time.time() - started) / 60
                     print(f"segment {segment} at {corner} ended after {minutes:.1f} minutes: {summary}", flush=True)
+                    break
+        if last:
+            for segment in sorted(set(range(SEGMENTS)) - reported):
+                print(f"segment {segment} at {corner}: no post log, so its run gave no record", flush=True)
+            return 0 if len(reported) == SEGMENTS else 1
         time.sleep(poll_seconds)
     return 0
 
@@ -80,10 +90,10 @@ def watch(folder, corner, poll_seconds=10):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "--watch":
-        if len(argv) not in (2, 3):
-            print("usage: python -m emeref.centres --watch FOLDER [CORNER]", file=sys.stderr)
+        if len(argv) not in (3, 4):
+            print("usage: python -m emeref.centres --watch DONE_FILE FOLDER [CORNER]", file=sys.stderr)
             return 2
-        return watch(argv[1], argv[2] if len(argv) > 2 else "tt")
+        return watch(argv[2], argv[3] if len(argv) > 3 else "tt", done_file=argv[1])
     if not argv or len(argv) > 2:
         print("usage: python -m emeref.centres [--watch] FOLDER [CORNER]", file=sys.stderr)
         return 2

@@ -60,3 +60,19 @@ def test_watch_reports_each_segment_once(tmp_path, capsys):
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("segment")]
     assert len(lines) == 8
     assert any(line.startswith("segment 2 ") and "codes_wrong 1" in line for line in lines)
+
+
+def test_watch_reports_a_missing_segment_once_the_run_is_done(tmp_path, capsys):
+    print("writing seven post logs and the done file")
+    for segment in range(8):
+        if segment == 3:
+            continue
+        folder = tmp_path / f"tt_segment_{segment}.0"
+        folder.mkdir()
+        (folder / "post.log").write_text("codes_wrong = 0\n")
+    done = tmp_path / "done"
+    done.write_text("")
+    assert centres.watch(str(tmp_path), "tt", poll_seconds=0, done_file=str(done)) == 1
+    output = capsys.readouterr().out
+    assert "segment 3 at tt: no post log" in output
+    assert output.count(" ended after ") == 7

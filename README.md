@@ -78,7 +78,7 @@ The clean-clone CI run of commit d5406b9 took 81.2 minutes on 8 cores (74.1 minu
 
 ## Getting started
 
-You need the tools of the chip machine image (xschem, Magic, KLayout, ngspice with the IHP OSDI models, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command builds the netlists, the slice layout and the Python environment, and runs the eight segments of the staircase on transistors at the typical corner, one segment a core. It reports each segment as it ends, with its wrong codes, its largest held-input error and its power, and then prints a table of all 64 centres with the code read and the held input's error in mV. The second runs the tests of the Python decoder, the centre table, the model, its block simulations, the trip check and the logic bench's vectors.
+You need the tools of the chip machine image (xschem, Magic, KLayout, ngspice with the IHP OSDI models, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT`. The first command builds the netlists, the slice layout and the Python environment, and runs the eight segments of the staircase on transistors at the typical corner, one segment a core. It reports each segment as it ends, with its wrong codes, its largest held-input error and its power, and then prints a table of all 64 centres with the code read and the held input's error in mV. In one run of `make staircase` on an idle 8-core machine the segments were reported after 4.5 to 5.0 minutes, and the command ended after about 5.5 minutes with every code right. The second runs the tests of the Python decoder, the centre table, the model, its block simulations, the trip check and the logic bench's vectors.
 
 ```
 make staircase
