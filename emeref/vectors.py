@@ -165,8 +165,7 @@ def format_row(row, result):
     return f"{test_mode:x} {pin:x} {shift:x} {word:08x} {code_text} {scan_text} {test_en:x} {msb_force:x}\n"
 
 
-def build_sets(seed=SEED):
-    trips = drawn_transitions(seed)
+def build_sets(trips, seed=SEED):
     return {
         "staircase": staircase_rows(trips),
         "sine": sine_rows(trips),
@@ -183,7 +182,7 @@ def write_vectors(folder, seed=SEED, log=print):
         f"largest error {np.abs(trips - ideal).max() * 1e3:.2f} mV")
 
     counts = {}
-    for name, rows in build_sets(seed).items():
+    for name, rows in build_sets(trips, seed).items():
         path = os.path.join(folder, f"{name}.hex")
         with open(path, "w") as handle:
             for row, result in zip(rows, expect(rows)):
