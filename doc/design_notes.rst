@@ -579,6 +579,9 @@ Trip check integration
 Model's converter runs side by side
    The model's converter block took 6.6 to 8.0 of its 9.2 to 10.9 CPU minutes a corner, in two runs one after the other, and the narrow-pair fault reruns the model at four corners after every row has run, which took 12.5 minutes of wall time at the end of the CI run of commit aa0daca. The six level conversions are now two runs of three, codes 16.5, 31.5 and 32.5, and 47.5, 63.5 and 32.5, and the model runs two decks at a time (``--jobs 2``). At tt the parameters and figures equal those of that CI run (held errors within 5 uV, the kick at code 47.5 within 0.1 mV, DNL 0.6077 LSB and INL 0.5993 LSB in both), and the block simulations took 7.6 minutes of wall time and 11.6 CPU minutes, against 10.4 and 10.3. In the CI run of commit d5406b9 they took 5.8 to 8.6 minutes of wall time and 8.85 to 10.37 CPU minutes a corner, and the fault's reruns at the end took 6.1 minutes.
 
+Staircase progress report
+   ``make staircase`` runs ``python -m emeref.centres --watch`` beside its ``signoff sim``, which prints each segment's wrong codes, held error and power once its post log holds them. The first version was stopped as soon as ``signoff sim`` ended, and in its first run it never reported segment 3, which had ended within its last 10 s poll. The target now marks the end of ``signoff sim`` with a file and waits for the watcher, which makes one last pass and names any segment without a post log. The next run reported all eight segments, after 4.5 to 5.0 minutes.
+
 Model
 -----
 
