@@ -13,6 +13,8 @@ import time
 
 import numpy as np
 
+from emeref import model
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
@@ -196,6 +198,59 @@ def latch_cell(netlist):
     return "\n".join(lines) + "\n"
 
 
+def load_cell(netlist):
+    """The slice as the hold node sees it while tracking: preamp, loads and selector.
+
+    The latch is left out, since it sits in reset through the track and its nodes are static, so
+    its parasitic capacitors go to vss. Parallel units with the same nets and sizes become one
+    device with m, which is exact without mismatch. Only nominal runs may use this cell.
+    """
+    body = subckt_text(netlist, "slice").splitlines()
+    groups = {}
+    capacitors = []
+    for line in body[1:-1]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            raise BlockError("continued lines in the extracted slice are not handled")
+        kind = words[0][0].upper()
+        if kind == "X":
+            position = max(k for k, word in enumerate(words) if "=" not in word)
+            model, nets, sizes = words[position], tuple(words[1:position]), words[position + 1:]
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                if len(nets) != 4:
+                    raise BlockError(f"unexpected device in the extracted slice: {line}")
+                if not {"tlo", "thi"} & {nets[0], nets[2]}:
+                    continue
+            elif model not in ("sg13_hv_pmos", "rppd"):
+                raise BlockError(f"unexpected device in the extracted slice: {line}")
+            if any(word.lower().startswith("m=") for word in sizes):
+                raise BlockError(f"device with m in the extracted slice: {line}")
+            key = (model, nets, " ".join(sizes))
+            groups.setdefault(key, []).append(words[0])
+        elif kind == "C":
+            capacitors.append(words)
+        elif kind != "R":
+            raise BlockError(f"unexpected line in the extracted slice: {line}")
+    kept = {"vhold", "tlo", "thi", "sel", "selb", "vbias", "vdd", "vddh", "vss"}
+    for _, nets, _ in groups:
+        kept.update(nets)
+    if sum(len(names) for (model, nets, _), names in groups.items()
+           if model == "sg13_hv_pmos" and "vhold" in nets) < 2:
+        raise BlockError("the preamp input devices on vhold were not found in the extracted slice")
+    lines = [".subckt slice_load vhold tlo thi sel selb vbias vdd vddh vss"]
+    for (model, nets, sizes), names in groups.items():
+        lines.append(f"{names[0]} {' '.join(nets)} {model} {sizes} m={len(names)}")
+    for words in capacitors:
+        first = words[1] if words[1] in kept else "vss"
+        second = words[2] if words[2] in kept else "vss"
+        if first != second:
+            lines.append(" ".join([words[0], first, second] + words[3:]))
+    lines.append(".ends slice_load")
+    return "\n".join(lines) + "\n"
+
+
 # Running decks
 
 class Runner:
@@ -296,11 +351,15 @@ def ladder_segments(vectors, k):
     return drops / current, np.array(points[1:-1])
 
 
-def ladder(runner, samples):
+def ladder_nominal(runner):
     deck = runner.deck("ladder.sp", "ladder_nominal", ladders=ladder_lines(1))
     runner.run(deck, "ladder")
     _, vectors = read_raw(deck.with_suffix(".raw"))[0]
-    segments, taps = ladder_segments(vectors, 0)
+    return ladder_segments(vectors, 0)
+
+
+def ladder(runner, samples):
+    segments, taps = ladder_nominal(runner)
 
     deck = runner.deck("ladder.sp", "ladder_mismatch", seed=0, ladders=ladder_lines(samples))
     runner.run(deck, "ladder")
@@ -337,6 +396,7 @@ def preamp_nominal(runner, temperature):
     log = runner.run(deck, "preamp nominal")
     _, vectors = read_raw(deck.with_suffix(".raw"))[0]
     nominal_shares, gains, common = preamp_figures(vectors, 1, "n")
+    vddh = node(vectors, "vddh")
 
     # Start every slice of the Monte Carlo from the nominal solution at the first common mode.
     nodes = {}
@@ -359,7 +419,7 @@ def preamp_nominal(runner, temperature):
     noise = output / gains[OFFSET_CM.index(0.6)]
     print(f"noise: {output * 1e3:.3f} mV rms across the preamp outputs, {noise * 1e6:.1f} uV rms at the input (estimate)",
           flush=True)
-    return [share[0] for share in nominal_shares], gains, common, noise, nodes
+    return [share[0] for share in nominal_shares], gains, common, noise, nodes, vddh
 
 
 def nodeset_lines(nodes, count, prefix):
@@ -626,30 +686,34 @@ def conversion_start(code):
     return "\n".join(lines)
 
 
-def conversions(runner, gain):
-    # The first run steps from code 0.5 to 63.5 at a 45 % clock, so its second conversion shows the
-    # settling left after the shortest track. The two level runs keep the conversion's own timing (a
-    # 25 ns low phase, as at 50 %) but track for 125 ns, so every level is held fully settled. The
-    # third conversion of the lower run follows a change of the MSB, and the third of the upper run
-    # converts code 32.5 again with the MSB unchanged, as a DC input converts. The levels are split
-    # in two runs so that they go side by side with the step run.
+LEVEL_CODES = (0.5, 16.5, 31.5, 32.5, 47.5, 63.5)
+
+
+def level_name(code):
+    return f"conversion_{code:g}".replace(".", "p")
+
+
+def conversions(runner, gain, codes=LEVEL_CODES, step=True):
+    # Each level is converted once from its operating point, which settles the input, with a 25 ns
+    # low phase as at 50 %. The step run goes from code 0.5 to 63.5 at a 45 % clock, so its second
+    # conversion shows the settling left after the shortest track and when the select lines move.
     levels_duty = 1 - 25e-9 / LEVELS_PERIOD
-    runs = [("conversion_step", 0.45, 50e-9, [0.5, 63.5]),
-            ("conversion_lower", levels_duty, LEVELS_PERIOD, [16.5, 31.5, 32.5]),
-            ("conversion_upper", levels_duty, LEVELS_PERIOD, [47.5, 63.5, 32.5])]
+    runs = [("conversion_step", 0.45, 50e-9, [0.5, 63.5])] if step else []
+    runs += [(level_name(code), levels_duty, LEVELS_PERIOD, [code]) for code in codes]
     decks = []
-    for name, duty, period, codes in runs:
-        stop = 10e-9 + (len(codes) - 1) * period + (1 - duty) * period + 6e-9
+    for name, duty, period, run_codes in runs:
+        stop = 10e-9 + (len(run_codes) - 1) * period + (1 - duty) * period + 6e-9
         selects = [1] if name == "conversion_step" else []
         decks.append(runner.deck("conversion.sp", name, root=ROOT, duty=f"{duty:.6f}", period=f"{period:.4g}",
-                                 input=conversion_input(codes, duty, period), latch_start=conversion_start(codes[0]),
-                                 stop=f"{stop:.4g}", measures=conversion_measures(len(codes), selects)))
+                                 input=conversion_input(run_codes, duty, period),
+                                 latch_start=conversion_start(run_codes[0]), stop=f"{stop:.4g}",
+                                 measures=conversion_measures(len(run_codes), selects)))
     logs = runner.run_many(decks, "converter")
 
     results = {}
-    for (name, duty, _, codes), log in zip(runs, logs):
+    for (name, duty, _, run_codes), log in zip(runs, logs):
         figures = read_figures(log, "conv")
-        for c, code in enumerate(codes):
+        for c, code in enumerate(run_codes):
             half = need(figures, "half")
             bits = [need(figures, f"d{j}_{c}") > half for j in range(32)]
             ones = sum(bits[1:])
@@ -674,12 +738,47 @@ def conversions(runner, gain):
     return results
 
 
+def ones_of(code):
+    """LSB slices that read 1 at a DC input at code."""
+    return int(code) - 32 * int(code >= 32)
+
+
+def systematic_tables(results, share):
+    """Held-error table, kick points and slice 0's residue from the level conversions.
+
+    Every level must read its own code. Conversions with equal counts of ones (codes 0.5 and 32.5,
+    31.5 and 63.5) give one kick point, their mean. Slice 0's residue is the mean over the levels
+    next to the midpoint, where there are any.
+    """
+    levels = sorted((entry for (name, _), entry in results.items() if name != "conversion_step"),
+                    key=lambda entry: entry["level"])
+    if not levels:
+        raise BlockError("no level conversion to form the systematic terms from")
+    for entry in levels:
+        if entry["read"] != int(entry["code"]):
+            raise BlockError(f"the conversion at the centre of code {int(entry['code'])} read code {entry['read']}")
+    kick_steps = {}
+    for entry in levels:
+        kick_steps.setdefault(entry["ones"], []).append(entry["kick"])
+    residues = [entry["residue"] for entry in levels if abs(entry["code"] - 32) < 1]
+    return ({"level_v": [entry["level"] for entry in levels], "lsb_v": [entry["lsb"] for entry in levels],
+             "msb_v": [entry["msb"] for entry in levels]},
+            {"ones": sorted(kick_steps), "step_v": [float(np.mean(kick_steps[ones])) for ones in sorted(kick_steps)],
+             "share": share},
+            float(np.mean(residues)) if residues else None)
+
+
 # Swap residue
 
-def swap_residue(runner, gains, select_ns, low_phase_ns=22.5):
+CLOCK_PERIOD_NS = 50.0
+SINE_DUTY = 0.45
+
+
+def swap_residue(runner, gains, select_ns, duty=SINE_DUTY, other_duty=0.55):
     # Slice 1 swaps from T1 to T33 (MSB 0 to 1) with the hold input at T33, and back with it at T1.
     # Each swapping slice has a twin whose select lines stay put, and the residue is the difference
-    # of their preamp outputs just before the LSB strobe of a 55 % clock.
+    # of their preamp outputs just before the LSB strobe. The model takes it at the duty of its sine
+    # run; the other end of the duty range is printed beside it.
     cases = [("up", 0.2 + 33 * LSB, "up_sel", "up_selb", "vdd", "sel_low", OFFSET_CM.index(0.6)),
              ("down", 0.2 + 1 * LSB, "down_sel", "down_selb", "sel_low", "vdd", 0)]
     lines, saves = [], []
@@ -694,40 +793,112 @@ def swap_residue(runner, gains, select_ns, low_phase_ns=22.5):
                       f".nodeset v(d_{label})=0 v(x{label}.db)={{vdd}}"]
             saves += [f"v(x{label}.pre_p)", f"v(x{label}.pre_m)"]
     start = 2e-9
-    strobe = start + (low_phase_ns - select_ns) * 1e-9
-    if strobe <= start:
-        raise BlockError(f"select lines move {select_ns:.2f} ns after the hold edge, after the LSB strobe")
+    strobes = {}
+    for point in (duty, other_duty):
+        low_phase_ns = (1 - point) * CLOCK_PERIOD_NS
+        strobes[point] = start + (low_phase_ns - select_ns) * 1e-9
+        if strobes[point] <= start:
+            raise BlockError(f"select lines move {select_ns:.2f} ns after the hold edge, after the LSB strobe "
+                             f"of a {point:.0%} clock")
     measures = []
     for name, *_ in cases:
         for role in ("swap", "still"):
             label = f"{name}_{role}"
-            measures += [f"let out = v(x{label}.pre_p) - v(x{label}.pre_m)",
-                         f"meas tran out_{label} find out at={strobe - 50e-12:.6g}",
-                         f"echo \"swap out_{label} = $&out_{label}\""]
+            measures.append(f"let out = v(x{label}.pre_p) - v(x{label}.pre_m)")
+            for index, strobe in enumerate(strobes.values()):
+                measures += [f"meas tran out_{label}_{index} find out at={strobe - 50e-12:.6g}",
+                             f"echo \"swap out_{label}_{index} = $&out_{label}_{index}\""]
     deck = runner.deck("swap.sp", "swap", ladders=ladder_lines(4), slices="\n".join(lines),
-                       select_time=f"{start:.4g}", select_end=f"{start + 200e-12:.4g}", stop=f"{strobe + 100e-12:.6g}",
-                       saves=" ".join(saves), measures="\n".join(measures))
+                       select_time=f"{start:.4g}", select_end=f"{start + 200e-12:.4g}",
+                       stop=f"{max(strobes.values()) + 100e-12:.6g}", saves=" ".join(saves),
+                       measures="\n".join(measures))
     figures = read_figures(runner.run(deck, "swap"), "swap")
     residues = {}
-    for name, level, *_, position in cases:
-        residues[name] = (need(figures, f"out_{name}_swap") - need(figures, f"out_{name}_still")) / gains[position]
-        print(f"swap {name}: residue {residues[name] * 1e3:+.3f} mV input-referred at the LSB strobe, "
-              f"{low_phase_ns - select_ns:.2f} ns after the select lines moved", flush=True)
-    return max(residues.values(), key=abs)
+    for index, point in enumerate(strobes):
+        for name, level, *_, position in cases:
+            value = (need(figures, f"out_{name}_swap_{index}") - need(figures, f"out_{name}_still_{index}")) / gains[position]
+            print(f"swap {name}: residue {value * 1e3:+.3f} mV input-referred at the LSB strobe of a {point:.0%} clock, "
+                  f"{(strobes[point] - start) * 1e9:.2f} ns after the select lines moved", flush=True)
+            if point == duty:
+                residues[name] = value
+    return residues
+
+
+# Sine run
+
+SINE_CONVERSIONS = 18
+
+
+def sine_tracking(runner, duty=SINE_DUTY, conversions=SINE_CONVERSIONS):
+    """Held input of the sampler with its slice load for a full-scale sine at the model's frequency.
+
+    The first conversion follows the operating point, not a track from the last held value, so it
+    is run and left out.
+    """
+    frequency = model.SINE_CYCLES / model.SINE_POINTS * model.SAMPLE_RATE_HZ
+    amplitude = 31.5 * LSB
+    centre = (VREFP + VREFN) / 2
+    count = conversions + 1
+    period = CLOCK_PERIOD_NS * 1e-9
+    stop = 10e-9 + (count - 1) * period + (1 - duty) * period + 6e-9
+    lines, names = [], []
+
+    def measure(name, text):
+        lines.append(f"meas tran {name} {text}")
+        names.append(name)
+
+    for c in range(count):
+        measure(f"t_hold_{c}", f"when v(clk)=half fall={c + 1}")
+        measure(f"t_lsb_{c}", f"when v(stb_lsb)=half rise=1 td=$&t_hold_{c}")
+        measure(f"in_{c}", f"find v(vin_source) at=$&t_hold_{c}")
+        lines.append(f"let at = t_lsb_{c} - 0.2n")
+        measure(f"held_{c}", "find v(vhold) at=$&at")
+        if c:
+            measure(f"t_track_{c}", f"when v(trk)=half rise=1 td=$&t_lsb_{c - 1}")
+    measure("vddh", "find v(vddh) at=1n")
+    lines += [f"echo \"sine {name} = $&{name}\"" for name in names]
+    slices = [f"xslice{j} vhold t{32 if j == 0 else j} t{32 if j == 0 else 32 + j} sel selb vbias vdd vddh vss slice_load"
+              for j in range(32)]
+    deck = runner.deck("sine.sp", "sine", duty=f"{duty:.6f}", centre=f"{centre:.6f}", amplitude=f"{amplitude:.6f}",
+                       frequency=f"{frequency:.9g}", load_cell=load_cell(runner.netlist.read_text()),
+                       slices="\n".join(slices), stop=f"{stop:.4g}", measures="\n".join(lines))
+    figures = read_figures(runner.run(deck, "sine"), "sine")
+    times = np.array([need(figures, f"t_hold_{c}") for c in range(1, count)])
+    level = [need(figures, f"in_{c}") for c in range(1, count)]
+    held = [need(figures, f"held_{c}") for c in range(1, count)]
+    slope = 2 * np.pi * frequency * amplitude * np.cos(2 * np.pi * frequency * times)
+    tracks = [need(figures, f"t_hold_{c}") - need(figures, f"t_track_{c}") for c in range(1, count)]
+    error = np.array(held) - np.array(level)
+    print(f"sine: {conversions} conversions of a {frequency / 1e6:.4f} MHz full-scale sine at a {duty:.0%} clock, "
+          f"vddh {need(figures, 'vddh'):.3f} V, track {min(tracks) * 1e9:.2f} ns, held error {error.min() * 1e3:+.2f} "
+          f"to {error.max() * 1e3:+.2f} mV", flush=True)
+    return {"frequency_hz": frequency, "amplitude_v": amplitude, "centre_v": centre, "level_v": level,
+            "slope_v_per_s": slope.tolist(), "held_v": held}
 
 
 # Whole corner
 
+def supply_header(folder, header, vddh):
+    """The corner's header, with vddh set to the row's supply where the row asks for one."""
+    if vddh is None:
+        return pathlib.Path(header)
+    path = pathlib.Path(folder) / "model_header_supply.spice"
+    path.write_text(pathlib.Path(header).read_text() + f".param vddh={vddh}\n")
+    return path
+
+
 def run(folder, header, netlist, corner, temperature, seed=1, preamp_samples=100, latch_samples=50,
-        ladder_samples=100, jobs=1):
+        ladder_samples=100, jobs=1, vddh=None, sine=True):
     """Run every block simulation of the model at one corner and return its parameter dict."""
-    runner = Runner(folder, header, netlist, seed)
+    runner = Runner(folder, supply_header(folder, header, vddh), netlist, seed)
     runner.jobs = jobs
     started = time.time()
 
     ladder_figures = ladder(runner, ladder_samples)
     middle = OFFSET_CM.index(0.6)
-    preamp_nominal_shares, gains, common, noise, nodes = preamp_nominal(runner, temperature)
+    preamp_nominal_shares, gains, common, noise, nodes, supply = preamp_nominal(runner, temperature)
+    print(f"supply: vddh {supply:.3f} V, preamp gain {gains[middle]:.3f} and V_RL {common[middle]:.4f} V at "
+          f"{OFFSET_CM[middle]} V", flush=True)
     shares = preamp_share(runner, preamp_samples, nodes)
     drawn, alone = latch_share(runner, latch_samples, common[middle])
     nominal, share = offset_nominal(runner)
@@ -745,27 +916,18 @@ def run(folder, header, netlist, corner, temperature, seed=1, preamp_samples=100
               f"latch {np.std(latch, ddof=1) / gains[position] * 1e3:.3f} mV input-referred)", flush=True)
 
     results = conversions(runner, gains[middle])
-    settled = [key for key in results if key not in (("conversion_step", 1), ("conversion_lower", 2))]
-    for key in settled:
-        if results[key]["read"] != int(results[key]["code"]):
-            raise BlockError(f"{key[0]} conversion {key[1]} read code {results[key]['read']} at the centre of "
-                             f"code {int(results[key]['code'])}")
-    held = sorted(settled, key=lambda key: results[key]["level"])
+    held, kick, residue = systematic_tables(results, share)
+    if residue is None:
+        raise BlockError("no conversion next to the midpoint for slice 0's residue")
     step = results[("conversion_step", 1)]
     before = results[("conversion_step", 0)]
     if "select_ns" not in step:
         raise BlockError("the select lines did not move in the conversion after the step")
-    settling = -(step["msb"] - results[("conversion_upper", 1)]["msb"]) / (step["level"] - before["level"])
+    settled = results[(level_name(63.5), 0)]
+    settling = -(step["msb"] - settled["msb"]) / (step["level"] - before["level"])
     print(f"converter: {settling:.2e} of a {(step['level'] - before['level']) * 1e3:.0f} mV step left at hold "
           f"after a track of {step['track_ns']:.2f} ns (45 % clock); select lines moved {step['select_ns']:.2f} ns "
           f"after the hold edge", flush=True)
-    # Conversions with equal counts of ones (codes 0.5 and 32.5, 31.5 and 63.5) give one kick point, their mean
-    kick_steps = {}
-    for key in settled:
-        kick_steps.setdefault(results[key]["ones"], []).append(results[key]["kick"])
-    residues = [results[key]["residue"] for key in settled if abs(results[key]["code"] - 32) < 1]
-    if len(residues) != 2:
-        raise BlockError("no conversion next to the midpoint for slice 0's residue")
     swap = swap_residue(runner, gains, step["select_ns"])
 
     parameters = {
@@ -776,17 +938,18 @@ def run(folder, header, netlist, corner, temperature, seed=1, preamp_samples=100
         "source_ohm": SOURCE_OHM,
         **ladder_figures,
         "offset": {"cm_v": OFFSET_CM, "preamp_v": shares, "gain": gains, "latch_v": latch, "nominal_v": nominal},
-        "held_error": {"level_v": [results[key]["level"] for key in held],
-                       "lsb_v": [results[key]["lsb"] for key in held],
-                       "msb_v": [results[key]["msb"] for key in held]},
-        "kick": {"ones": sorted(kick_steps),
-                 "step_v": [float(np.mean(kick_steps[ones])) for ones in sorted(kick_steps)], "share": share},
-        "slice0_residue_v": float(np.mean(residues)),
+        "held_error": held,
+        "kick": kick,
+        "slice0_residue_v": residue,
         "settling_fraction": settling,
         "swap_residue_v": swap,
+        "clock_duty": SINE_DUTY,
+        "supply": {"vddh_v": supply, "preamp_gain": gains[middle], "v_rl_v": common[middle]},
         "noise_v_rms": noise,
         "samples": {"preamp": preamp_samples, "latch": latch_samples, "ladder": ladder_samples},
     }
+    if sine:
+        parameters["sine"] = sine_tracking(runner)
     (pathlib.Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
 
     print("block CPU minutes: " + ", ".join(f"{block} {cpu / 60:.2f}" for block, cpu in runner.cpu.items())
@@ -802,17 +965,22 @@ def main(argv=None):
     parser.add_argument("--latch-samples", type=int, default=50)
     parser.add_argument("--ladder-samples", type=int, default=100)
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--no-sine", action="store_true", help="leave out the sampler run on a sine")
     arguments = parser.parse_args(argv)
     try:
         environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "CORNER", "TEMP")}
     except KeyError as missing:
         print(f"blocks: {missing.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 2
+    # A row that asks for another supply than the corner's passes it as SIGNOFF_VDDH
+    vddh = os.environ.get("SIGNOFF_VDDH")
     try:
+        if vddh is not None and not 2.5 < float(vddh) < 4.0:
+            raise BlockError(f"SIGNOFF_VDDH = {vddh} is not a preamp supply")
         run(environment["DIR"], environment["HEADER"], environment["NETLIST"], environment["CORNER"],
             float(environment["TEMP"]), arguments.seed, arguments.preamp_samples, arguments.latch_samples,
-            arguments.ladder_samples, arguments.jobs)
-    except (BlockError, OSError) as error:
+            arguments.ladder_samples, arguments.jobs, vddh, not arguments.no_sine)
+    except (BlockError, OSError, ValueError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
     return 0

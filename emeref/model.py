@@ -4,24 +4,48 @@ import argparse
 import json
 import math
 import sys
+import time
 
 import numpy as np
-from scipy.signal import lfilter
+from scipy.stats import binom
 
 SEGMENTS = 64
 TAPS = 63
 SLICES = 32
-MIN_TRIALS = 2000
+MSB_TRANSITION = 32
+PARTS = 20000
+MIN_TRIALS = 3000
 TAP_TOLERANCE_V = 20e-6
 REPORT_TAPS = (1, 8, 16, 31, 32, 33, 48, 63)
 STANDARD_ERRORS = {"dnl_3sigma_lsb": "dnl_3sigma_se_lsb", "inl_3sigma_lsb": "inl_3sigma_se_lsb",
-                   "missing_codes": "missing_codes_se", "sndr_db": "sndr_se_db"}
+                   "missing_codes": "missing_codes_se", "dnl_part_lsb": "dnl_part_se_lsb",
+                   "inl_part_lsb": "inl_part_se_lsb", "dnl_part_beyond_pct": "dnl_part_beyond_se_pct",
+                   "inl_part_beyond_pct": "inl_part_beyond_se_pct"}
+
+# Limits of an untrimmed part at its worst code
+DNL_LIMIT_LSB = 0.9
+INL_LIMIT_LSB = 0.75
+
+# Tail points over parts and SNDR trials
+PART_FRACTION = 0.99865
+SNDR_FRACTION = 0.00135
+CONFIDENCE = 0.95
+
+# Nominal ladder, for the table points that a transition reads
+NOMINAL_VREFN_V = 0.2
+NOMINAL_LSB_V = 0.0125
 
 SAMPLE_RATE_HZ = 20e6
 SINE_POINTS = 4096
 SINE_CYCLES = 227
-SNDR_TRIALS = 100
-SNDR_CHUNK = 20
+SNDR_TRIALS = 10000
+SNDR_CHUNK = 10
+NOISE_WIDTH_SIGMA = 8.0
+MIN_SINE_SAMPLES = 12
+# Cubic in the level for both the static and the slope term: the sampler's on-resistance peaks inside the range
+HELD_DEGREE = 3
+SINE_TOLERANCE = 0.02
+DUTY_RANGE = (0.45, 0.55)
 
 # Slice of each transition, and the LSB slices that read 1 at it
 SLICE_OF = np.array([k if k <= 31 else (0 if k == 32 else k - 32) for k in range(1, TAPS + 1)])
@@ -36,7 +60,9 @@ class ParameterError(ValueError):
 # Parameter file
 
 SCALARS = ("lsb_v", "vrefp_v", "vrefn_v", "source_ohm", "segment_sigma_rel", "slice0_residue_v",
-           "settling_fraction", "swap_residue_v", "noise_v_rms")
+           "settling_fraction", "clock_duty", "noise_v_rms")
+TABLES = ("tap_v", "segment_ohm", "offset", "held_error", "kick", "swap_residue_v", "supply", "samples")
+SINE_KEYS = ("frequency_hz", "amplitude_v", "centre_v", "level_v", "slope_v_per_s", "held_v")
 
 
 def _number(value, where):
@@ -77,9 +103,8 @@ def _count(value, where):
     return value
 
 
-def validate(params):
-    top = _table(params, "parameters", ("corner", "tap_v", "segment_ohm", "offset", "held_error", "kick", "samples")
-                 + SCALARS)
+def validate(params, sine=True):
+    top = _table(params, "parameters", ("corner",) + TABLES + SCALARS + (("sine",) if sine else ()))
     if not isinstance(top["corner"], str) or not top["corner"]:
         raise ParameterError(f"corner: {top['corner']!r} is not a corner name")
     for key in SCALARS:
@@ -133,6 +158,25 @@ def validate(params):
     if not 0 <= share <= 1:
         raise ParameterError(f"kick.share: {share} lies outside 0 to 1")
 
+    # Swap residue and clock
+    swap = _table(top["swap_residue_v"], "swap_residue_v", ("up", "down"))
+    for key in ("up", "down"):
+        _number(swap[key], f"swap_residue_v.{key}")
+    low, high = DUTY_RANGE
+    if not low <= top["clock_duty"] <= high:
+        raise ParameterError(f"clock_duty: {top['clock_duty']} lies outside {low} to {high}")
+
+    # Supply of the block decks
+    supply = _table(top["supply"], "supply", ("vddh_v", "preamp_gain", "v_rl_v"))
+    vddh, gain, output = (_number(supply[key], f"supply.{key}") for key in ("vddh_v", "preamp_gain", "v_rl_v"))
+    if vddh <= 0 or gain <= 0 or not 0 < output < vddh:
+        raise ParameterError("supply: vddh_v and preamp_gain must be positive, and v_rl_v must lie between 0 "
+                             "and vddh_v")
+
+    # Sampler run on a sine
+    if "sine" in top:
+        _validate_sine(top["sine"])
+
     # Sample counts
     samples = _table(top["samples"], "samples", ("preamp", "latch", "ladder"))
     if _count(samples["preamp"], "samples.preamp") != instances:
@@ -143,7 +187,28 @@ def validate(params):
     return params
 
 
-def load_parameters(path):
+def _validate_sine(sine):
+    sine = _table(sine, "sine", SINE_KEYS)
+    frequency = _number(sine["frequency_hz"], "sine.frequency_hz")
+    amplitude = _number(sine["amplitude_v"], "sine.amplitude_v")
+    centre = _number(sine["centre_v"], "sine.centre_v")
+    if not 0 < frequency < SAMPLE_RATE_HZ / 2:
+        raise ParameterError(f"sine.frequency_hz: {frequency} lies outside 0 to {SAMPLE_RATE_HZ / 2:.0f} Hz")
+    if amplitude <= 0:
+        raise ParameterError("sine.amplitude_v must be positive")
+    levels = _numbers(sine["level_v"], "sine.level_v", minimum_length=MIN_SINE_SAMPLES)
+    _numbers(sine["slope_v_per_s"], "sine.slope_v_per_s", len(levels))
+    _numbers(sine["held_v"], "sine.held_v", len(levels))
+    fitted = fit_sine(levels, frequency)
+    if (fitted["rms_v"] > SINE_TOLERANCE * amplitude or abs(fitted["amplitude_v"] - amplitude) > SINE_TOLERANCE
+            * amplitude or abs(fitted["centre_v"] - centre) > SINE_TOLERANCE * amplitude):
+        raise ParameterError(f"sine.level_v: not a sine of {amplitude:g} V about {centre:g} V at {frequency:g} Hz "
+                             f"over conversions at {SAMPLE_RATE_HZ / 1e6:.0f} MS/s (best fit {fitted['amplitude_v']:g} V "
+                             f"about {fitted['centre_v']:g} V, {fitted['rms_v'] * 1e3:.3f} mV rms off)")
+    held_fit(sine)
+
+
+def load_parameters(path, sine=True):
     try:
         with open(path) as handle:
             params = json.load(handle)
@@ -152,7 +217,7 @@ def load_parameters(path):
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path}: not JSON ({error})") from None
     try:
-        return validate(params)
+        return validate(params, sine)
     except ParameterError as error:
         raise ParameterError(f"{path}: {error}") from None
 
@@ -216,25 +281,40 @@ class Offset:
         return self.preamp_mean + self.latch_mean / self.gain
 
     def nominal_at(self, level):
-        return np.interp(level, self.common_modes, self.nominal)
+        return nominal_offset(self.common_modes, self.nominal, level)
+
+
+def nominal_offset(common_modes, nominal, level):
+    return np.interp(level, np.asarray(common_modes, dtype=float), np.asarray(nominal, dtype=float))
 
 
 # Systematic shift
 
-def _systematic_at(params, taps, held=True):
+def _check_transition(k):
+    if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 1 <= k <= TAPS:
+        raise ValueError(f"transition {k!r} is not one of 1 to {TAPS}")
+
+
+def _systematic_at(params, taps, held=True, transitions=None):
     taps = np.asarray(taps, dtype=float)
+    numbers = np.arange(1, TAPS + 1) if transitions is None else np.asarray(transitions)
     error = params["held_error"]
     kick = params["kick"]
+    lsb = numbers != MSB_TRANSITION
+    msb = ~lsb
+    shift = np.empty_like(taps)
 
     # Kick of the LSB decisions, and the held error before the LSB strobe
-    shift = -kick["share"] * np.interp(ONES_AT, kick["ones"], kick["step_v"]) + np.zeros_like(taps)
-    if held:
-        shift -= np.interp(taps, error["level_v"], error["lsb_v"])
+    if lsb.any():
+        shift[..., lsb] = -kick["share"] * np.interp(ONES_AT[numbers[lsb] - 1], kick["ones"], kick["step_v"])
+        if held:
+            shift[..., lsb] -= np.interp(taps[..., lsb], error["level_v"], error["lsb_v"])
 
     # Slice 0 sees the held error before the MSB strobe and its own residue of the hold step
-    shift[..., MSB_INDEX] = params["slice0_residue_v"]
-    if held:
-        shift[..., MSB_INDEX] -= np.interp(taps[..., MSB_INDEX], error["level_v"], error["msb_v"])
+    if msb.any():
+        shift[..., msb] = params["slice0_residue_v"]
+        if held:
+            shift[..., msb] -= np.interp(taps[..., msb], error["level_v"], error["msb_v"])
     return shift
 
 
@@ -242,12 +322,33 @@ def systematic(params):
     return _systematic_at(params, nominal_taps(params))
 
 
+def _bracket(value, points):
+    points = np.asarray(points, dtype=float)
+    if points.size == 0:
+        raise ValueError("an empty table has no point to read")
+    upper = int(np.searchsorted(points, value))
+    if upper == points.size:
+        return [upper - 1]
+    if upper == 0 or points[upper] == value:
+        return [upper]
+    return [upper - 1, upper]
+
+
+def needed_points(k, levels_v, ones, vrefn_v=NOMINAL_VREFN_V, lsb_v=NOMINAL_LSB_V):
+    _check_transition(k)
+    # Bracket the nominal tap, which lies within a millivolt of the real one, while the levels sit at code centres
+    levels = _bracket(vrefn_v + k * lsb_v, levels_v)
+    if k == MSB_TRANSITION:
+        return levels, []
+    return levels, _bracket(ONES_AT[k - 1], ones)
+
+
 def nominal_trip(params, k):
-    if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 1 <= k <= TAPS:
-        raise ValueError(f"transition {k!r} is not one of 1 to {TAPS}")
-    taps = nominal_taps(params)
-    level = taps[k - 1]
-    return float(level + Offset(params["offset"]).nominal_at(level) + systematic(params)[k - 1])
+    _check_transition(k)
+    level = nominal_taps(params)[k - 1]
+    offset = params["offset"]
+    shift = _systematic_at(params, [level], transitions=[k])[0]
+    return float(level + nominal_offset(offset["cm_v"], offset["nominal_v"], level) + shift)
 
 
 # Transitions
@@ -265,12 +366,19 @@ class Draws:
         return cls(segments, slices)
 
 
-def place(params, draws, offset=None, held=True):
-    offset = offset or Offset(params["offset"])
+def drawn_taps(params, draws):
     segments = np.array(params["segment_ohm"], dtype=float) * (1 + params["segment_sigma_rel"] * draws.segments)
-    taps = ladder_taps(params, segments)
+    return ladder_taps(params, segments)
+
+
+def _stack(taps, shift, offset, draws):
     mean, sigma = offset.at(taps)
-    return taps + mean + sigma * draws.slices[:, SLICE_OF] + _systematic_at(params, taps, held)
+    return taps + mean + sigma * draws.slices[:, SLICE_OF] + shift
+
+
+def place(params, draws, offset=None, held=True):
+    taps = drawn_taps(params, draws)
+    return _stack(taps, _systematic_at(params, taps, held), offset or Offset(params["offset"]), draws)
 
 
 def transitions(params, trials=4000, seed=1):
@@ -298,61 +406,146 @@ def missing_codes(trips, noise_v_rms):
     return int(np.sum(widths.mean(axis=0) - 3 * sigma <= 0))
 
 
+def order_point(values, fraction, confidence=CONFIDENCE):
+    """The fraction point of the values and the distribution-free interval of that order statistic."""
+    values = np.sort(np.asarray(values, dtype=float))
+    count = values.size
+    # The point is the ceil(n p)-th smallest value, the first with at least a fraction p of the values at or below it
+    rank = max(1, math.ceil(count * fraction - 1e-9))
+    tail = (1 - confidence) / 2
+    low = int(binom.ppf(tail, count, fraction))
+    high = int(binom.ppf(1 - tail, count, fraction)) + 1
+    if low < 1 or high > count:
+        raise ValueError(f"{count} values are too few for a {confidence:.0%} interval of the {fraction:.3%} point")
+    return float(values[rank - 1]), float(values[low - 1]), float(values[high - 1])
+
+
+def part_figures(dnl, inl):
+    result = {}
+    for name, values, limit in (("dnl", dnl, DNL_LIMIT_LSB), ("inl", inl, INL_LIMIT_LSB)):
+        worst = np.max(np.abs(values), axis=1)
+        point, low, high = order_point(worst, PART_FRACTION)
+        result.update({f"{name}_part_lsb": point, f"{name}_part_low_lsb": low, f"{name}_part_high_lsb": high,
+                       f"{name}_part_beyond_pct": 100 * float(np.mean(worst > limit))})
+    return result
+
+
+# Held input of a sine
+
+def fit_sine(values, frequency_hz, sample_rate_hz=SAMPLE_RATE_HZ):
+    values = np.asarray(values, dtype=float)
+    phase = 2 * np.pi * frequency_hz * np.arange(values.size) / sample_rate_hz
+    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residue = values - basis @ coefficients
+    return {"centre_v": float(coefficients[0]), "amplitude_v": float(np.hypot(*coefficients[1:])),
+            "rms_v": float(np.sqrt(np.mean(residue ** 2)))}
+
+
+def _held_basis(sine, level, slope):
+    # Scale the level and slope of the run to about one, so the columns are of one size
+    scaled = (np.asarray(level, dtype=float) - sine["centre_v"]) / sine["amplitude_v"]
+    rate = np.asarray(slope, dtype=float) / (2 * np.pi * sine["frequency_hz"] * sine["amplitude_v"])
+    static = np.stack([scaled ** power for power in range(HELD_DEGREE + 1)], axis=-1)
+    return static, rate[..., None] * static
+
+
+def held_fit(sine):
+    level = np.array(sine["level_v"], dtype=float)
+    held = np.array(sine["held_v"], dtype=float)
+    basis = np.hstack(_held_basis(sine, level, sine["slope_v_per_s"]))
+    singular = np.linalg.svd(basis, compute_uv=False)
+    if singular[-1] <= 1e-9 * singular[0]:
+        raise ParameterError(f"sine: the fit of the held error to the level and the slope is singular "
+                             f"(singular values {singular[0]:.3g} to {singular[-1]:.3g})")
+
+    # Fit and take the leverage of each sample for its leave-one-out residual
+    coefficients, *_ = np.linalg.lstsq(basis, held - level, rcond=None)
+    residue = held - level - basis @ coefficients
+    orthonormal, _ = np.linalg.qr(basis)
+    leverage = np.sum(orthonormal ** 2, axis=1)
+    if leverage.max() > 1 - 1e-9:
+        raise ParameterError(f"sine: sample {int(leverage.argmax())} alone fixes the held-error fit, "
+                             "so its leave-one-out residual is undefined")
+    return {"static": coefficients[:HELD_DEGREE + 1], "dynamic": coefficients[HELD_DEGREE + 1:],
+            "rms_v": float(np.sqrt(np.mean(residue ** 2))),
+            "loo_rms_v": float(np.sqrt(np.mean((residue / (1 - leverage)) ** 2))),
+            "error_rms_v": fit_sine(held, sine["frequency_hz"])["rms_v"]}
+
+
 # Conversions of a sine
 
-def track(inputs, fraction):
-    inputs = np.asarray(inputs, dtype=float)
-    return lfilter([1 - fraction], [1, -fraction], inputs, zi=[fraction * inputs[0]])[0]
-
-
-def sine_inputs(params):
+def _sine(params):
     taps = nominal_taps(params)
     centre = (taps[0] + taps[-1]) / 2
     lsb = (taps[-1] - taps[0]) / (TAPS - 1)
     # Peaks at the centres of codes 0 and 63, the largest sine that the codes reproduce unclipped
     amplitude = 31.5 * lsb
     phase = 2 * np.pi * SINE_CYCLES * np.arange(SINE_POINTS) / SINE_POINTS
-    return centre + amplitude * np.sin(phase)
+    rate = 2 * np.pi * SINE_CYCLES / SINE_POINTS * SAMPLE_RATE_HZ
+    return centre + amplitude * np.sin(phase), amplitude * rate * np.cos(phase)
+
+
+def sine_inputs(params):
+    return _sine(params)[0]
 
 
 def held_sine(params):
-    inputs = sine_inputs(params)
-    # Run two periods and keep the second, so tracking starts in its steady state
-    held = track(np.concatenate([inputs, inputs]), params["settling_fraction"])
-    return held[SINE_POINTS:]
+    inputs, slopes = _sine(params)
+    _, dynamic = _held_basis(params["sine"], inputs, slopes)
+    # Add only the slope term, because the held-error table of the transitions already carries the static held error
+    return inputs + dynamic @ held_fit(params["sine"])["dynamic"]
 
 
-def convert(trips, held, swap_residue_v=0.0, noise=None):
+def _add_noise(margin, noise_v, generator):
+    if noise_v <= 0:
+        return
+    # Draw noise only for decisions within 8 sigma of their threshold. A decision farther off flips with a
+    # probability below 1e-15, and skipping it saves all but a few draws a conversion.
+    near = np.flatnonzero(np.abs(margin) < NOISE_WIDTH_SIGMA * noise_v)
+    margin.flat[near] -= noise_v * generator.standard_normal(near.size)
+
+
+def convert(trips, held, swap_residue_v=None, noise_v=0.0, generator=None):
     trips = np.atleast_2d(np.asarray(trips, dtype=float))
     held = np.asarray(held, dtype=float)
-    if noise is None:
-        noise = np.zeros((trips.shape[0], held.size, SLICES))
+    swap = swap_residue_v or {"up": 0.0, "down": 0.0}
+    if noise_v > 0 and generator is None:
+        raise ValueError("noise needs a random generator")
 
     # Decide the MSB
-    msb = held[None, :] > trips[:, None, MSB_INDEX] + noise[:, :, 0]
+    margin = held[None, :] - trips[:, MSB_INDEX, None]
+    _add_noise(margin, noise_v, generator)
+    msb = margin > 0
 
-    # Select the taps, with the swap residue where the MSB changed
-    lower = trips[:, None, :MSB_INDEX]
-    upper = trips[:, None, MSB_INDEX + 1:]
-    thresholds = np.where(msb[:, :, None], upper, lower)
-    # A rising MSB leaves the preamps leaning towards 1, so the LSB transitions move down, and a falling one up
-    change = msb.astype(float) - np.roll(msb, 1, axis=1)
-    thresholds = thresholds - swap_residue_v * change[:, :, None] + noise[:, :, 1:]
-    bits = held[None, :, None] > thresholds
+    # Move the LSB thresholds by -up where the MSB rose and by -down where it fell. The sine is coherent,
+    # so the last conversion precedes the first.
+    before = np.roll(msb, 1, axis=1)
+    shift = np.where(msb & ~before, swap["up"], 0.0) + np.where(before & ~msb, swap["down"], 0.0)
+    thresholds = np.where(msb[:, :, None], trips[:, None, MSB_INDEX + 1:], trips[:, None, :MSB_INDEX])
+    margin = (held[None, :] + shift)[:, :, None] - thresholds
+    _add_noise(margin, noise_v, generator)
 
-    # Filter bubbles and count ones
-    padded = np.concatenate([np.ones(bits.shape[:2] + (1,), bool), bits, np.zeros(bits.shape[:2] + (1,), bool)],
-                            axis=2)
-    majority = (padded[:, :, :-2].astype(int) + padded[:, :, 1:-1] + padded[:, :, 2:]) >= 2
-    return SLICES * msb.astype(int) + majority.sum(axis=2)
+    # Pack the 31 LSB decisions into one word, so the bubble filter is three word operations
+    word = np.packbits(margin > 0, axis=2, bitorder="little").view("<u4")[..., 0]
+    below = (word << 1) | 1
+    above = word >> 1
+    majority = ((below & word) | (word & above) | (below & above)) & np.uint32(2 ** (SLICES - 1) - 1)
+    return SLICES * msb.astype(int) + np.bitwise_count(majority).astype(int)
 
 
 def sndr(codes, cycles=SINE_CYCLES):
     codes = np.atleast_2d(np.asarray(codes, dtype=float))
     points = codes.shape[1]
-    power = np.abs(np.fft.fft(codes, axis=1)) ** 2
-    signal = power[:, cycles] + power[:, points - cycles]
-    rest = power[:, 1:].sum(axis=1) - signal
+    power = np.abs(np.fft.rfft(codes, axis=1)) ** 2
+
+    # Count every bin but DC and Nyquist twice, for the half of the spectrum that rfft leaves out
+    weight = np.full(power.shape[1], 2.0)
+    weight[0] = 0.0
+    if points % 2 == 0:
+        weight[-1] = 1.0
+    signal = 2 * power[:, cycles]
+    rest = (power * weight).sum(axis=1) - signal
     return 10 * np.log10(signal / rest)
 
 
@@ -361,50 +554,66 @@ def sndr_trials(params, trips, seed):
     noise_v = params["noise_v_rms"]
     results = []
     for first in range(0, trips.shape[0], SNDR_CHUNK):
-        chunk = trips[first:first + SNDR_CHUNK]
-        noise = None
-        if noise_v > 0:
-            generator = np.random.default_rng([seed, 2, first])
-            noise = noise_v * generator.standard_normal((chunk.shape[0], SINE_POINTS, SLICES), dtype=np.float32)
-        results.append(sndr(convert(chunk, held, params["swap_residue_v"], noise)))
+        generator = np.random.default_rng([seed, 2, first])
+        codes = convert(trips[first:first + SNDR_CHUNK], held, params["swap_residue_v"], noise_v, generator)
+        results.append(sndr(codes))
     return np.concatenate(results)
 
 
 # Figures
 
-def _evaluate(params, draws, offset, seed, sndr_count):
-    trips = place(params, draws, offset)
+def _evaluate(params, draws, offset, taps, shift):
+    trips = _stack(taps, shift, offset, draws)
     dnl, inl = linearity(trips)
-    spread = sndr_trials(params, trips[:sndr_count], seed)
-    sndr_sigma = spread.std(ddof=1) if spread.size > 1 else 0.0
-    return {
+    result = {
         "dnl_3sigma_lsb": worst_three_sigma(dnl),
         "inl_3sigma_lsb": worst_three_sigma(inl),
         "missing_codes": missing_codes(trips, params["noise_v_rms"]),
-        "sndr_db": float(spread.mean() - 3 * sndr_sigma),
-        "sndr_mean_db": float(spread.mean()),
     }
+    result.update(part_figures(dnl, inl))
+    return result, trips
 
 
-def figures(params, trials=4000, seed=1, resamples=50, sndr_count=SNDR_TRIALS, log=None):
-    validate(params)
+def figures(params, trials=PARTS, seed=1, resamples=50, sndr_count=SNDR_TRIALS, log=None, sine=True):
+    validate(params, sine)
     if trials < MIN_TRIALS:
         raise ValueError(f"{trials} trials, at least {MIN_TRIALS} needed")
+    sndr_count = min(sndr_count, trials)
+    if sndr_count < MIN_TRIALS:
+        raise ValueError(f"{sndr_count} SNDR trials, at least {MIN_TRIALS} needed")
     if resamples < 2:
         raise ValueError(f"{resamples} resamples, at least 2 needed for a standard error")
     log = log or (lambda text: None)
     draws = Draws.normal(trials, seed)
-    sndr_count = min(sndr_count, trials)
 
     # Draw the transitions
     log(f"drawing {trials} trials with seed {seed}")
-    result = _evaluate(params, draws, Offset(params["offset"]), seed, sndr_count)
-    trips = place(params, draws, held=False)
-    _, inl = linearity(trips)
+    start = time.perf_counter()
+    taps = drawn_taps(params, draws)
+    shift = _systematic_at(params, taps)
+    offset = Offset(params["offset"])
+    result, trips = _evaluate(params, draws, offset, taps, shift)
+    _, inl = linearity(_stack(taps, _systematic_at(params, taps, held=False), offset, draws))
     result["inl_3sigma_without_held_lsb"] = worst_three_sigma(inl)
+    log(f"transitions took {time.perf_counter() - start:.1f} s")
+
+    # Convert the sine in the first parts
+    if sine:
+        log(f"SNDR of the first {sndr_count} parts, {SINE_POINTS} conversions each")
+        start = time.perf_counter()
+        spread = sndr_trials(params, trips[:sndr_count], seed)
+        # sndr_db is the ceil(n x 0.135 %)-th lowest trial, the 14th lowest of 10,000
+        result["sndr_db"], result["sndr_low_db"], result["sndr_high_db"] = order_point(spread, SNDR_FRACTION)
+        result["sndr_mean_db"] = float(spread.mean())
+        log(f"SNDR trials took {time.perf_counter() - start:.1f} s")
+        held = held_fit(params["sine"])
+        result.update(sndr_trials=sndr_count, sine_samples=len(params["sine"]["level_v"]),
+                      held_sine_rms_mv=held["rms_v"] * 1e3, held_sine_loo_rms_mv=held["loo_rms_v"] * 1e3,
+                      held_sine_error_rms_mv=held["error_rms_v"] * 1e3)
 
     # Bootstrap the block samples
     log(f"bootstrap of {resamples} resamples over the block samples")
+    start = time.perf_counter()
     instances = params["samples"]["preamp"]
     latches = params["samples"]["latch"]
     generator = np.random.default_rng([seed, 1])
@@ -412,15 +621,21 @@ def figures(params, trials=4000, seed=1, resamples=50, sndr_count=SNDR_TRIALS, l
     for _ in range(resamples):
         offset = Offset(params["offset"], generator.integers(0, instances, instances),
                         generator.integers(0, latches, latches))
-        again = _evaluate(params, draws, offset, seed, sndr_count)
+        again, _ = _evaluate(params, draws, offset, taps, shift)
         for name in spread:
             spread[name].append(again[name])
     for name, values in spread.items():
         result[STANDARD_ERRORS[name]] = float(np.std(values, ddof=1))
+    log(f"bootstrap took {time.perf_counter() - start:.1f} s")
 
-    result.update(trials=trials, sndr_trials=sndr_count, resamples=resamples,
-                  preamp_samples=instances, latch_samples=latches, ladder_samples=params["samples"]["ladder"],
-                  noise_estimate_uv=params["noise_v_rms"] * 1e6)
+    # Add the binomial error of the parts drawn to the bootstrap error of the parts beyond the limits
+    for name in ("dnl_part_beyond_pct", "inl_part_beyond_pct"):
+        share = result[name] / 100
+        drawn = 100 * math.sqrt(share * (1 - share) / trials)
+        result[STANDARD_ERRORS[name]] = math.hypot(drawn, result[STANDARD_ERRORS[name]])
+
+    result.update(trials=trials, parts=trials, resamples=resamples, preamp_samples=instances, latch_samples=latches,
+                  ladder_samples=params["samples"]["ladder"], noise_estimate_uv=params["noise_v_rms"] * 1e6)
     bad = [name for name, value in result.items() if not math.isfinite(value)]
     if bad:
         raise ValueError(f"figures not finite: {', '.join(bad)}")
@@ -441,18 +656,49 @@ def report(params, result):
     print("transition  tap (V)  systematic shift (mV)  nominal trip (V)")
     for k in REPORT_TAPS:
         print(f"{k:10d}  {taps[k - 1]:7.5f}  {shift[k - 1] * 1e3:21.3f}  {nominal_trip(params, k):16.6f}")
+    sine = "sndr_db" in result
     frequency = SINE_CYCLES / SINE_POINTS * SAMPLE_RATE_HZ
-    print(f"sine of {SINE_CYCLES} cycles in {SINE_POINTS} conversions, {frequency / 1e6:.4f} MHz at "
-          f"{SAMPLE_RATE_HZ / 1e6:.0f} MS/s, SNDR three sigma below its mean over {result['sndr_trials']} trials")
+    if sine:
+        print(f"sine of {SINE_CYCLES} cycles in {SINE_POINTS} conversions, {frequency / 1e6:.4f} MHz at "
+              f"{SAMPLE_RATE_HZ / 1e6:.0f} MS/s, SNDR at its {SNDR_FRACTION:.3%} point over {result['sndr_trials']} "
+              f"trials, held input fitted to a sampler run of {result['sine_samples']} conversions at "
+              f"{params['sine']['frequency_hz'] / 1e6:.4f} MHz")
+    else:
+        print("no sampler run on a sine in this run, so neither the SNDR nor the held-input agreement is computed")
+    print(f"parts at their worst code, {PART_FRACTION:.3%} point over {result['parts']} parts, "
+          f"{CONFIDENCE:.0%} interval, beyond {DNL_LIMIT_LSB} LSB of DNL and {INL_LIMIT_LSB} LSB of INL")
 
-    for name in ("trials", "preamp_samples", "latch_samples", "ladder_samples", "resamples", "sndr_trials"):
+    counts = ("trials", "parts", "preamp_samples", "latch_samples", "ladder_samples", "resamples")
+    for name in counts + (("sine_samples", "sndr_trials") if sine else ()):
         print(f"{name} = {result[name]}")
+
+    # Block decks
+    supply = params["supply"]
+    print(f"vddh_v = {supply['vddh_v']:.4g}")
+    print(f"preamp_gain = {supply['preamp_gain']:.4f}")
+    print(f"v_rl_v = {supply['v_rl_v']:.4f}")
+    print(f"clock_duty = {params['clock_duty']:.3f}")
+    print(f"swap_residue_up_mv = {params['swap_residue_v']['up'] * 1e3:.4f}")
+    print(f"swap_residue_down_mv = {params['swap_residue_v']['down'] * 1e3:.4f}")
+    print("# settling_fraction is what a full-scale step leaves at the hold after the shortest track, for diagnosis")
+    print(f"settling_fraction = {params['settling_fraction']:.4e}")
+    for name in ("held_sine_rms_mv", "held_sine_loo_rms_mv", "held_sine_error_rms_mv") if sine else ():
+        print(f"{name} = {result[name]:.4f}")
+
+    # Linearity
     for name in ("dnl_3sigma_lsb", "dnl_3sigma_se_lsb", "inl_3sigma_lsb", "inl_3sigma_se_lsb",
                  "inl_3sigma_without_held_lsb"):
         print(f"{name} = {result[name]:.4f}")
     print(f"missing_codes = {result['missing_codes']}")
     print(f"missing_codes_se = {result['missing_codes_se']:.3f}")
-    for name in ("sndr_db", "sndr_se_db", "sndr_mean_db"):
+    for name in ("dnl", "inl"):
+        for figure in ("part_lsb", "part_low_lsb", "part_high_lsb", "part_se_lsb"):
+            print(f"{name}_{figure} = {result[f'{name}_{figure}']:.4f}")
+        for figure in ("part_beyond_pct", "part_beyond_se_pct"):
+            print(f"{name}_{figure} = {result[f'{name}_{figure}']:.4f}")
+
+    # SNDR
+    for name in ("sndr_db", "sndr_low_db", "sndr_high_db", "sndr_mean_db") if sine else ():
         print(f"{name} = {result[name]:.3f}")
     print("# comparator noise, input-referred, an estimate from .noise")
     print(f"noise_estimate_uv = {result['noise_estimate_uv']:.2f}")
@@ -462,14 +708,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emeref.model", description="Monte Carlo model of emeref")
     parser.add_argument("parameters", help="model_parameters.json from the block simulations")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--trials", type=int, default=4000)
+    parser.add_argument("--trials", type=int, default=PARTS, help="parts drawn")
+    parser.add_argument("--sndr-trials", type=int, default=SNDR_TRIALS, help="parts of those that convert the sine")
     parser.add_argument("--resamples", type=int, default=50)
+    parser.add_argument("--no-sine", action="store_true", help="linearity only, from block runs without the sine")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     try:
         print(f"reading {arguments.parameters}")
-        params = load_parameters(arguments.parameters)
-        result = figures(params, arguments.trials, arguments.seed, arguments.resamples, log=print)
+        params = load_parameters(arguments.parameters, not arguments.no_sine)
+        result = figures(params, arguments.trials, arguments.seed, arguments.resamples, arguments.sndr_trials,
+                         log=print, sine=not arguments.no_sine)
         report(params, result)
     except (ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

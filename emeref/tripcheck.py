@@ -12,7 +12,7 @@ import time
 
 import numpy as np
 
-from emeref import blocks
+from emeref import blocks, model
 
 BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "tripcheck.sp"
 TAPS = (1, 8, 16, 31, 32, 33, 48, 63)
@@ -131,40 +131,58 @@ def run(tap, header, netlist, folder, step_max=None, progress=sys.stderr):
     return parse(text), cpu_minutes
 
 
-def model_trip_mv(tap, header, netlist, folder, figures):
-    """The model's trip point at the tap against the ideal tap (mV) without mismatch, and its systematic term."""
-    missing = [name for name in SLICE0_FIGURES if name not in figures]
-    if tap == 32 and missing:
-        raise TripCheckError(f"{', '.join(missing)} missing from the log at tap 32")
+def level_codes(tap):
+    """The model's level conversions that its trip point at the tap reads."""
+    codes = sorted(blocks.LEVEL_CODES)
+    levels = [blocks.VREFN + code * blocks.LSB for code in codes]
+    ones = sorted({blocks.ones_of(code) for code in codes})
+    level_points, ones_points = model.needed_points(tap, levels, ones)
+    wanted = {ones[index] for index in ones_points}
+    return sorted({codes[index] for index in level_points} | {code for code in codes if blocks.ones_of(code) in wanted})
+
+
+def model_trip(tap, header, netlist, folder):
+    """The model's trip point at the tap against the ideal tap (mV), and its systematic term (mV).
+
+    Every term comes from the model's own block simulations without mismatch, run here at only the
+    levels that the model reads at this tap, and goes through the model's own function.
+    """
     runner = blocks.Runner(folder, header, netlist, seed=1)
     try:
-        # nominal ladder with the 5 ohm reference network
-        deck = runner.deck("ladder.sp", "ladder_nominal", ladders=blocks.ladder_lines(1))
-        runner.run(deck, "ladder")
-        _, vectors = blocks.read_raw(deck.with_suffix(".raw"))[0]
-        _, taps = blocks.ladder_segments(vectors, 0)
-
-        # slice offset without mismatch at the model's common modes, and the kick share
+        segments, _ = blocks.ladder_nominal(runner)
+        _, gains, *_ = blocks.preamp_nominal(runner, float(os.environ.get("SIGNOFF_TEMP", "25")))
         nominal, share = blocks.offset_nominal(runner)
+        codes = level_codes(tap)
+        print(f"tap {tap}: the model reads the conversions at codes {', '.join(f'{code:g}' for code in codes)}",
+              file=sys.stderr, flush=True)
+        results = blocks.conversions(runner, gains[blocks.OFFSET_CM.index(0.6)], codes, step=False)
+        held, kick, residue = blocks.systematic_tables(results, share)
     except blocks.BlockError as error:
         raise TripCheckError(f"model block simulation: {error}") from None
-    level = float(taps[tap - 1])
-    offset = float(np.interp(level, blocks.OFFSET_CM, nominal))
+    if tap == 32 and residue is None:
+        raise TripCheckError("no conversion next to the midpoint for slice 0's residue at tap 32")
 
-    # systematic term from the conversion at the tap, as the model forms S_k
-    if tap == 32:
-        try:
-            _, gains, *_ = blocks.preamp_nominal(runner, float(os.environ.get("SIGNOFF_TEMP", "25")))
-        except blocks.BlockError as error:
-            raise TripCheckError(f"model block simulation: {error}") from None
-        gain = float(np.interp(level, blocks.OFFSET_CM, gains))
-        # the part of the input step since the hold edge that slice 0's preamp has not passed at its strobe
-        residue = figures["slice0_in_mv"] - figures["slice0_out_mv"] / gain
-        systematic = -figures["held_msb_mv"] + residue
-    else:
-        systematic = -figures["held_lsb_mv"] - share * figures["kick_mv"]
+    params = {"lsb_v": blocks.LSB, "vrefp_v": blocks.VREFP, "vrefn_v": blocks.VREFN, "source_ohm": blocks.SOURCE_OHM,
+              "segment_ohm": segments.tolist(), "offset": {"cm_v": blocks.OFFSET_CM, "nominal_v": nominal},
+              "held_error": held, "kick": kick, "slice0_residue_v": residue}
+    level = float(model.nominal_taps(params)[tap - 1])
+    trip = model.nominal_trip(params, tap)
+    offset = float(model.nominal_offset(blocks.OFFSET_CM, nominal, level))
     ideal = blocks.VREFN + tap * blocks.LSB
-    return (level + offset - ideal) * 1e3 + systematic, systematic
+    cpu = sum(runner.cpu.values()) / 60
+    return (trip - ideal) * 1e3, (trip - level - offset) * 1e3, share, gains, cpu
+
+
+def same_run_systematic_mv(tap, figures, share, gains):
+    """The systematic term formed from the converter transient itself, printed as a diagnostic only."""
+    if tap != 32:
+        return -figures["held_lsb_mv"] - share * figures["kick_mv"]
+    missing = [name for name in SLICE0_FIGURES if name not in figures]
+    if missing:
+        raise TripCheckError(f"{', '.join(missing)} missing from the log at tap 32")
+    gain = float(np.interp(blocks.VREFN + tap * blocks.LSB, blocks.OFFSET_CM, gains))
+    # the part of the input step since the hold edge that slice 0's preamp has not passed at its strobe
+    return -figures["held_msb_mv"] + figures["slice0_in_mv"] - figures["slice0_out_mv"] / gain
 
 
 def main(argv=None):
@@ -183,7 +201,7 @@ def main(argv=None):
     tap = int(args.tap)
 
     try:
-        figures, _ = run(tap, args.header, args.netlist, args.folder, args.step_max)
+        figures, converter_cpu = run(tap, args.header, args.netlist, args.folder, args.step_max)
     except TripCheckError as error:
         print(f"tap {tap}: {error}", file=sys.stderr)
         return 1
@@ -192,13 +210,17 @@ def main(argv=None):
 
     # model's trip point against the converter's
     try:
-        model_mv, systematic_mv = model_trip_mv(tap, args.header, args.netlist, args.folder, figures)
+        model_mv, systematic_mv, share, gains, model_cpu = model_trip(tap, args.header, args.netlist, args.folder)
+        diagnostic_mv = same_run_systematic_mv(tap, figures, share, gains)
     except TripCheckError as error:
         print(f"tap {tap}: {error}", file=sys.stderr)
         return 1
     print(f"systematic_mv = {systematic_mv:.6g}")
+    print(f"same_run_systematic_mv = {diagnostic_mv:.6g}")
     print(f"model_trip_mv = {model_mv:.6g}")
     print(f"trip_error_mv = {abs(figures['trip_mv'] - model_mv):.6g}")
+    print(f"tap {tap}: CPU minutes {converter_cpu:.2f} in the converter's transient and {model_cpu:.2f} in the "
+          f"model's block simulations", file=sys.stderr, flush=True)
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import pathlib
 
+import numpy as np
 import pytest
 
 from emeref import tripcheck
@@ -93,18 +94,61 @@ def test_main_fails_when_the_model_cannot_run(tmp_path, monkeypatch, capsys):
 
 
 def test_main_forms_the_error_from_the_model(tmp_path, monkeypatch, capsys):
+    print("trip error from the model's own trip point, with the same-run term beside it")
     monkeypatch.setattr(tripcheck, "run", lambda *args, **options: (dict(KNOWN), 1.0))
-    monkeypatch.setattr(tripcheck, "model_trip_mv", lambda *args: (KNOWN["trip_mv"] + 0.4, -0.25))
+    monkeypatch.setattr(tripcheck, "model_trip", lambda *args: (KNOWN["trip_mv"] + 0.4, -0.25, 0.1, [6.6] * 3, 2.0))
     status = tripcheck.main(["--tap", "1", "--header", "h", "--netlist", "n", "--folder", str(tmp_path)])
     lines = capsys.readouterr().out.splitlines()
     assert status == 0
     assert "trip_error_mv = 0.4" in lines
     assert "systematic_mv = -0.25" in lines
+    assert f"same_run_systematic_mv = {-KNOWN['held_lsb_mv'] - 0.1 * KNOWN['kick_mv']:.6g}" in lines
 
 
-def test_model_at_tap_32_needs_slice_0(tmp_path):
+def test_same_run_term_at_tap_32_needs_slice_0():
     with pytest.raises(tripcheck.TripCheckError, match="slice0_out_mv"):
-        tripcheck.model_trip_mv(32, tmp_path / "h", tmp_path / "n", tmp_path, dict(KNOWN))
+        tripcheck.same_run_systematic_mv(32, dict(KNOWN), 0.005, [6.6] * 3)
+
+
+@pytest.mark.parametrize("tap, codes", [(1, [0.5, 16.5, 32.5]), (8, [0.5, 16.5, 32.5, 47.5]), (16, [0.5, 16.5, 47.5]),
+                                        (31, [16.5, 31.5, 63.5]), (32, [31.5, 32.5]), (33, [0.5, 32.5, 47.5]),
+                                        (48, [47.5, 63.5]), (63, [16.5, 31.5, 47.5, 63.5])])
+def test_level_codes_bracket_the_tap(tap, codes):
+    print(f"levels that the model reads at tap {tap}")
+    assert tripcheck.level_codes(tap) == codes
+
+
+def fake_blocks(monkeypatch, sign):
+    """Block results without ngspice: a ladder of equal segments, fixed offsets and a held error of 1 mV per volt."""
+    segments = np.full(64, 100.0)
+    monkeypatch.setattr(tripcheck.blocks, "ladder_nominal", lambda runner: (segments, None))
+    monkeypatch.setattr(tripcheck.blocks, "preamp_nominal", lambda runner, temperature: (None, [6.6] * 3, None, None, None, 3.3))
+    monkeypatch.setattr(tripcheck.blocks, "offset_nominal", lambda runner: ([0.1e-3, 0.2e-3, 0.3e-3], 0.05))
+
+    def conversions(runner, gain, codes, step):
+        assert not step
+        results = {}
+        for code in codes:
+            level = tripcheck.blocks.VREFN + code * tripcheck.blocks.LSB
+            results[(tripcheck.blocks.level_name(code), 0)] = {
+                "code": code, "read": int(code), "ones": tripcheck.blocks.ones_of(code), "level": level,
+                "lsb": sign * 1e-3 * level, "msb": sign * 0.5e-3 * level, "kick": 2e-3, "residue": 0.1e-3}
+        return results
+
+    monkeypatch.setattr(tripcheck.blocks, "conversions", conversions)
+
+
+@pytest.mark.parametrize("tap", [1, 31, 32, 63])
+def test_sign_flipped_held_error_moves_the_model_trip_point(tmp_path, monkeypatch, tap):
+    print(f"model trip point at tap {tap} with the held-error table as run and with its sign flipped")
+    fake_blocks(monkeypatch, 1)
+    kept, *_ = tripcheck.model_trip(tap, tmp_path / "h", tmp_path / "n", tmp_path)
+    fake_blocks(monkeypatch, -1)
+    flipped, *_ = tripcheck.model_trip(tap, tmp_path / "h", tmp_path / "n", tmp_path)
+    level = tripcheck.blocks.VREFN + tap * tripcheck.blocks.LSB
+    expected = 2 * (0.5e-3 if tap == 32 else 1e-3) * level * 1e3
+    print(f"{kept:+.4f} mV as run, {flipped:+.4f} mV flipped, {flipped - kept:+.4f} mV against {expected:+.4f} mV")
+    assert flipped - kept == pytest.approx(expected, rel=0.01)
 
 
 def test_main_needs_a_tap(tmp_path, monkeypatch):
