@@ -42,8 +42,9 @@ SNDR_TRIALS = 10000
 SNDR_CHUNK = 10
 NOISE_WIDTH_SIGMA = 8.0
 MIN_SINE_SAMPLES = 12
-# Cubic in the level for both the static and the slope term: the sampler's on-resistance peaks inside the range
-HELD_DEGREE = 3
+# Quartic in the level for both the static and the slope term, because the sampler's on-resistance peaks inside
+# the range. Quadratics left 0.72 mV rms at tt and cubics 0.78 mV at ss_hot with vddh 3.0 V.
+HELD_DEGREE = 4
 SINE_TOLERANCE = 0.02
 DUTY_RANGE = (0.45, 0.55)
 

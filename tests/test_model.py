@@ -467,7 +467,7 @@ def test_held_fit_recovers_the_static_and_slope_terms():
 
 
 def test_held_fit_rms_figures_against_direct_fits():
-    print("sampler run with a ripple the cubics cannot follow, against refits without each sample")
+    print("sampler run with a ripple the polynomials cannot follow, against refits without each sample")
     params = with_held_sine(ideal(), lambda level: 0.2e-3 * np.sin(40 * level),
                             lambda level: 0.2e-9 + 0.1e-9 * level)
     sine = params["sine"]
