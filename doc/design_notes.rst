@@ -602,13 +602,21 @@ Model
    * - nominal offset and kick share
      - four slices without mismatch, each with its own ladder, bisected together over +/-5 mV at taps 1, 32 and 63, and at tap 32 with a 3 mV step on vhold 0.4 ns after the strobe
    * - held error, kick, slice 0's view, settling
-     - the whole converter in the bench network, in two runs: codes 0.5 and 63.5 at a 45 % clock (the second conversion gives the settling left after the shortest track), and codes 16.5, 31.5, 32.5, 47.5, 63.5 and 32.5 with the conversion's own 25 ns low phase and a 125 ns track, so that every level is held settled and one operating point serves six conversions
+     - the whole converter in the bench network: one run a level at codes 0.5, 16.5, 31.5, 32.5, 47.5 and 63.5, each a conversion from its operating point with the conversion's own 25 ns low phase, so that the trip check can run only the levels that it reads; and codes 0.5 and 63.5 at a 45 % clock, whose second conversion gives the settling left after the shortest track and the time at which the select lines move
    * - swap residue
-     - two slices whose selectors swap between T1 and T33 at the time the select lines move in the converter, read at the LSB strobe of a 55 % clock against slices that do not swap
+     - two slices whose selectors swap between T1 and T33 at the time the select lines move in the converter, read at the LSB strobe of a 45 % clock, the duty of the sine run, against slices that do not swap, with the other sign and the 55 % clock printed beside it
+   * - held input of a moving input
+     - the sampler, the ladder, the bias cell and the clock generator with the 32 slices as the hold node sees them while tracking, a full-scale sine at 1.1084 MHz through 1 kOhm at a 45 % clock, 18 conversions after one left out; the held input just before each LSB strobe against the source at the hold edge
    * - comparator noise
      - .noise of the slice at 0.6 V, output across the preamp outputs, integrated from 1 kHz to 100 GHz and divided by the gain; the rppd loads were checked to make their thermal noise. It is the preamp's noise alone and an estimate
 
-The transition k of slice j is T_k = V_k + mu(V_k) + sigma(V_k) z_j + S_k. z_j is one normal draw per slice and trial, shared by transitions j and 32 + j. S_k is the negative of the held error before the LSB strobe at V_k, less the kick share times the vhold step after the LSB strobe for the number of other slices that read 1. Transition 32 takes the held error before the MSB strobe and slice 0's residue of the hold step instead. The held error enters every transition as a static term (finding 19). DNL, end-point INL and missing codes come from 4000 trials, each figure the largest over codes of the absolute mean plus three sigma. The standard error of each figure comes from 50 bootstrap resamples of the preamp and latch samples. SNDR is taken for a sine of 227 cycles in 4096 conversions (1.108 MHz at 20 MS/s), with peaks at the centres of codes 0 and 63, through the tracking residue, the transitions of a trial, the swap residue in conversions whose MSB changed, and a noise draw per decision. The figure is three sigma below the mean over 100 trials, and the mean is printed beside it. An ideal converter reads 37.95 dB there.
+The transition k of slice j is T_k = V_k + mu(V_k) + sigma(V_k) z_j + S_k. z_j is one normal draw per slice and trial, shared by transitions j and 32 + j. S_k is the negative of the held error before the LSB strobe at V_k, less the kick share times the vhold step after the LSB strobe for the number of other slices that read 1. Transition 32 takes the held error before the MSB strobe and slice 0's residue of the hold step instead. The held error enters every transition as a static term (finding 19). DNL, end-point INL and missing codes come from 20,000 parts, each figure the largest over codes of the absolute mean plus three sigma, as the rows define them. The standard error of each figure comes from 50 bootstrap resamples of the preamp and latch samples.
+
+An untrimmed part ships with its worst code, so the model also takes each part's largest DNL and INL over its codes and prints the 99.865 % point over the parts (the 28th largest of 20,000) with the 95 % interval of that order statistic and its bootstrap standard error, and the share of parts beyond 0.9 LSB of DNL and 0.75 LSB of INL.
+
+SNDR is taken for a sine of 227 cycles in 4096 conversions (1.108 MHz at 20 MS/s), with peaks at the centres of codes 0 and 63, through the held input of a moving input, the transitions of a part, the swap residue in conversions whose MSB changed and a noise draw per decision near its threshold. The held error of the sine run is fitted as p(x) + s q(x), with x the level, s the slope, and p and q quartics in the level. The SNDR's sine takes only the slope term s q(x), because the transitions already carry the static held error. A conversion whose MSB rose moves its LSB thresholds down by the upward residue, and one whose MSB fell by the downward one, each with its sign, both at the 45 % clock of the sine run. The figure is the 0.135 % point of 10,000 parts drawn once (the 14th lowest), with the 95 % interval of that order statistic, and the mean is printed beside it. An ideal converter reads 37.95 dB there.
+
+The model bench ``model`` runs every block, and ``model_linearity`` runs them without the sine run and prints no SNDR, for the rows that read linearity alone (the second seed at ff_hot, and ss_hot and ff_hot with vddh at 3.0 V). Both print the vddh that their decks simulated with the preamp's nominal gain and V_RL at 0.6 V.
 
 The model's figures in the CI run of commit aa0daca (``signoff run signoff/emeref.toml``, model bench at each corner, 100 preamp, 50 latch and 100 ladder samples, 4000 trials, SNDR over 100 trials):
 
@@ -709,12 +717,29 @@ Singular-matrix warning read as a failure
 Kick share
    A 3 mV step on vhold 0.4 ns after the strobe moves the trip point of a slice alone by 0.014 mV at tt, a share of 0.005, because the preamp's 3 ns time constant keeps the step away from the latch while it regenerates. The converter's trip points at taps 1 and 31 differ by more than that share explains, so the code-dependent part of the LSB-strobe kick reaches the transitions by another path (see "Trip check").
 
+Trip check that judged itself
+   The trip check formed the model's systematic term from the same converter transient whose trip point it was compared with, so writing ``in - hold`` for the held error in the model's block simulation changed the model's S_k and left trip_error_mv the same at all eight taps. The trip check now runs the model's own level conversions and goes through ``model.nominal_trip`` (see "Trip check"). The level conversions became one run a level, so that a tap runs only the two to four levels it reads. A level run costs 0.9 to 1.0 CPU minutes (ss_hot, five runs on the machine), most of it in the operating point with gmin stepping, so the model's converter block costs about 7.2 CPU minutes against 6.0 for the two runs of three levels.
+
+Swap residue with the wrong sign
+   The model kept the larger of the two swap residues with its sign and applied it with the sign of the MSB change, so at ss_hot the -3.04 mV of a falling MSB moved the thresholds of a rising MSB, with the wrong sign, and the settling came from a 45 % clock while the residue came from a 55 % one. The block run now prints both residues at both duties, and the model applies the upward residue where the MSB rose and the downward one where it fell, both at the 45 % clock of its sine run. A test feeds {+2, -3} mV and {-3, +2} mV and checks each direction.
+
+SNDR from three sigma below the mean of 100 trials
+   The SNDR over parts is skewed toward low values, so three sigma below the mean of 100 trials read high, and 100 trials leave a trial error that the bootstrap did not show. The figure is now the 0.135 % point of 10,000 parts drawn once, with the interval of that order statistic, and the per-part linearity points come from 20,000 parts. The model's Monte Carlo then takes about 35 s on one core (20 s of it in the SNDR).
+
+Sine run on the whole slices
+   The first sine run loaded the hold node with the 32 extracted slices, latches in reset, and took 8.6 CPU minutes at tt for 19 conversions (2,600 devices, 4,300 time points), and the same with the latches strobed. The sine run now uses ``blocks.load_cell``, the extracted slice without its latch and with each set of parallel units merged into one device with m, which is exact without mismatch, and its latch's static nodes on vss. At tt its held inputs lie within 0.026 mV rms (0.050 mV at most) of the run on the whole slices with their latches in reset, and it takes 3.4 CPU minutes. The run with strobed latches differs from the one in reset by 0.15 mV rms, the latches' kicks and the reset at track start, which the converter's level conversions carry as static terms.
+
+Held-error fit of the sine run
+   The fit p(x) + s q(x) with quadratics left 0.72 mV rms between the model's held input and the sine run at tt, against 0.5 mV, and 1.06 mV with each sample left out of its own fit. Cubics gave 0.40 mV at tt but 0.78 mV at ss_hot with vddh 3.0 V, where the sampler's on-resistance bends more over the range. Quartics give 0.14 mV at tt and 0.42 mV at ss_hot with vddh 3.0 V, and 0.32 and 0.91 mV with each sample left out. One run of 18 conversions visits only 18 phases of the sine, because the sine has 18.04 conversions a period, so the ten coefficients rest on 18 samples, and the leave-one-out figure shows how thin that is. A second run at phases between them would double the samples for another 3.4 CPU minutes a corner, and was not added.
+
 Trip check
 ----------
 
 ``emeref/tripcheck.py`` runs ``benches/tripcheck.sp`` at one tap: the whole converter in the bench network, in test mode with msb_force holding the half of the ladder that the tap is in (normal mode at tap 32), a warm-up conversion at the ideal tap, then five conversions of a bisection over +/-3.2 mV in one transient that stops after each decision, alters the DC input and resumes. It runs at reltol=1e-4 with a 1 ns step. At taps 1 and 32 it read the same decisions as a 20 ps run, with every held value within 5 uV. Each LSB decision is read 0.3 ns before the next track starts and checked again 20 ns after the rising edge at the end of the run. A search that ends on an edge of its window, reads one value only or sees a decision change after it was read prints 1000 mV.
 
-The model's trip point is the tap from the ladder's operating point, plus the slice's offset without mismatch at the tap (from the model's own bisection, interpolated between its three common modes), plus the systematic term S_k formed from the first bisection conversion, which lies at the ideal tap: the negative held error before the LSB strobe less the kick share times the vhold step 2 ns after the LSB strobe, or at tap 32 the negative held error before the MSB strobe plus slice 0's residue. trip_error_mv is the distance between the two.
+The model's trip point comes from the model's own block simulations at tt, through the functions that the linearity rows use: ``blocks.ladder_nominal`` for the tap, ``blocks.offset_nominal`` for the slice's offset without mismatch and the kick share, ``blocks.conversions`` at the model's own levels for the held error, the kick steps and slice 0's residue, and ``model.nominal_trip`` for the sum. Each run simulates only the level conversions that ``model.needed_points`` says the model reads at its tap: the two levels that bracket the tap, and the levels whose count of ones brackets the tap's. These are codes 0.5, 16.5 and 32.5 at tap 1, 0.5, 16.5, 32.5 and 47.5 at tap 8, 0.5, 16.5 and 47.5 at tap 16, 16.5, 31.5 and 63.5 at tap 31, 31.5 and 32.5 at tap 32, 0.5, 32.5 and 47.5 at tap 33, 47.5 and 63.5 at tap 48, and 16.5, 31.5, 47.5 and 63.5 at tap 63. The decks are the model's own, so the prediction equals the model's at tt at that tap. Nothing is taken from the converter transient whose trip point it is compared with. The systematic term formed from that transient (its held input, kick and slice 0's residue) is printed beside it as same_run_systematic_mv, a diagnostic that no row reads. A test feeds the trip check block results whose held-error table has its sign flipped and shows the model's trip point move by twice the held error at taps 1, 31, 32 and 63.
+
+Up to the CI run of commit d5406b9 the model's trip point took its systematic term from the first bisection conversion of the same transient (finding 23), so a sign error in the model's held-error table left trip_error_mv unchanged. The tables below are from that method.
 
 In the CI run of commit aa0daca (``tripcheck`` at tt, one run a tap) every tap meets the 1.25 mV agreement:
 

@@ -150,12 +150,8 @@ def subckt_text(netlist, name):
     return match.group(0)
 
 
-def latch_cell(netlist):
-    """The slice's latch alone: the extracted slice without its preamp, loads and selector.
-
-    Its parasitic capacitors stay. Nodes left with capacitors only go to vss, and pre_p and
-    pre_m become ports.
-    """
+def slice_devices(netlist):
+    """Devices and capacitors of the extracted slice, as (words, model, nets) and word lists."""
     body = subckt_text(netlist, "slice").splitlines()
     devices = []
     capacitors = []
@@ -168,30 +164,48 @@ def latch_cell(netlist):
         kind = words[0][0].upper()
         if kind == "X":
             position = max(k for k, word in enumerate(words) if "=" not in word)
-            model, nets = words[position], words[1:position]
-            if model in ("sg13_hv_pmos", "rppd"):
-                continue
-            if model not in ("sg13_lv_nmos", "sg13_lv_pmos") or len(nets) != 4:
+            model, nets = words[position], tuple(words[1:position])
+            if model not in ("sg13_hv_pmos", "rppd", "sg13_lv_nmos", "sg13_lv_pmos"):
                 raise BlockError(f"unexpected device in the extracted slice: {line}")
-            if {"tlo", "thi"} & {nets[0], nets[2]}:
-                continue
-            devices.append(words)
+            if model.startswith("sg13_lv") and len(nets) != 4:
+                raise BlockError(f"unexpected device in the extracted slice: {line}")
+            devices.append((words, model, nets))
         elif kind == "C":
             capacitors.append(words)
-        elif kind == "R":
-            continue
-        else:
+        elif kind != "R":
             raise BlockError(f"unexpected line in the extracted slice: {line}")
-    kept = {"pre_p", "pre_m", "stb", "stbb", "d", "vdd", "vss"}
-    for words in devices:
-        kept.update(words[1:5])
-    lines = [".subckt latch_alone pre_p pre_m stb stbb d vdd vss"]
-    lines += [" ".join(words) for words in devices]
+    return devices, capacitors
+
+
+def selector_device(model, nets):
+    return model.startswith("sg13_lv") and bool({"tlo", "thi"} & {nets[0], nets[2]})
+
+
+def kept_capacitors(capacitors, kept):
+    """Capacitor lines with every node outside kept moved to vss, and those left with both ends on one node dropped."""
+    lines = []
     for words in capacitors:
         first = words[1] if words[1] in kept else "vss"
         second = words[2] if words[2] in kept else "vss"
         if first != second:
             lines.append(" ".join([words[0], first, second] + words[3:]))
+    return lines
+
+
+def latch_cell(netlist):
+    """The slice's latch alone: the extracted slice without its preamp, loads and selector.
+
+    Its parasitic capacitors stay. Nodes left with capacitors only go to vss, and pre_p and
+    pre_m become ports.
+    """
+    devices, capacitors = slice_devices(netlist)
+    devices = [words for words, model, nets in devices if model.startswith("sg13_lv") and not selector_device(model, nets)]
+    kept = {"pre_p", "pre_m", "stb", "stbb", "d", "vdd", "vss"}
+    for words in devices:
+        kept.update(words[1:5])
+    lines = [".subckt latch_alone pre_p pre_m stb stbb d vdd vss"]
+    lines += [" ".join(words) for words in devices]
+    lines += kept_capacitors(capacitors, kept)
     lines.append(".ends latch_alone")
     if sum(1 for words in devices if words[5] == "sg13_lv_pmos" and words[2] in ("pre_p", "pre_m")) < 2:
         raise BlockError("the latch input pair was not found in the extracted slice")
@@ -205,48 +219,25 @@ def load_cell(netlist):
     its parasitic capacitors go to vss. Parallel units with the same nets and sizes become one
     device with m, which is exact without mismatch. Only nominal runs may use this cell.
     """
-    body = subckt_text(netlist, "slice").splitlines()
+    devices, capacitors = slice_devices(netlist)
     groups = {}
-    capacitors = []
-    for line in body[1:-1]:
-        words = line.split()
-        if not words or line.startswith("*"):
+    for words, model, nets in devices:
+        if model.startswith("sg13_lv") and not selector_device(model, nets):
             continue
-        if line.startswith("+"):
-            raise BlockError("continued lines in the extracted slice are not handled")
-        kind = words[0][0].upper()
-        if kind == "X":
-            position = max(k for k, word in enumerate(words) if "=" not in word)
-            model, nets, sizes = words[position], tuple(words[1:position]), words[position + 1:]
-            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                if len(nets) != 4:
-                    raise BlockError(f"unexpected device in the extracted slice: {line}")
-                if not {"tlo", "thi"} & {nets[0], nets[2]}:
-                    continue
-            elif model not in ("sg13_hv_pmos", "rppd"):
-                raise BlockError(f"unexpected device in the extracted slice: {line}")
-            if any(word.lower().startswith("m=") for word in sizes):
-                raise BlockError(f"device with m in the extracted slice: {line}")
-            key = (model, nets, " ".join(sizes))
-            groups.setdefault(key, []).append(words[0])
-        elif kind == "C":
-            capacitors.append(words)
-        elif kind != "R":
-            raise BlockError(f"unexpected line in the extracted slice: {line}")
-    kept = {"vhold", "tlo", "thi", "sel", "selb", "vbias", "vdd", "vddh", "vss"}
-    for _, nets, _ in groups:
-        kept.update(nets)
+        sizes = words[len(nets) + 2:]
+        if any(word.lower().startswith("m=") for word in sizes):
+            raise BlockError(f"device with m in the extracted slice: {' '.join(words)}")
+        groups.setdefault((model, nets, " ".join(sizes)), []).append(words[0])
     if sum(len(names) for (model, nets, _), names in groups.items()
            if model == "sg13_hv_pmos" and "vhold" in nets) < 2:
         raise BlockError("the preamp input devices on vhold were not found in the extracted slice")
+    kept = {"vhold", "tlo", "thi", "sel", "selb", "vbias", "vdd", "vddh", "vss"}
+    for _, nets, _ in groups:
+        kept.update(nets)
     lines = [".subckt slice_load vhold tlo thi sel selb vbias vdd vddh vss"]
     for (model, nets, sizes), names in groups.items():
         lines.append(f"{names[0]} {' '.join(nets)} {model} {sizes} m={len(names)}")
-    for words in capacitors:
-        first = words[1] if words[1] in kept else "vss"
-        second = words[2] if words[2] in kept else "vss"
-        if first != second:
-            lines.append(" ".join([words[0], first, second] + words[3:]))
+    lines += kept_capacitors(capacitors, kept)
     lines.append(".ends slice_load")
     return "\n".join(lines) + "\n"
 

@@ -142,3 +142,23 @@ def test_latch_start_matches_the_code(code, ones):
     assert ("v(d0)" in high) == (code >= 32)
     assert len(high) == ones + (code >= 32)
     assert second.count("=0") == ones + (code >= 32)
+
+
+def test_load_cell_keeps_the_hold_node_load():
+    print("hold-node load of a slice: preamp, loads and selector, parallel units merged")
+    twin = SLICE.replace("X11 pre_m", "X9 x2_tail vhold pre_m vddh sg13_hv_pmos ad=1p w=5.5u l=0.5u\nX11 pre_m")
+    lines = blocks.load_cell(twin).splitlines()
+    assert lines[0] == ".subckt slice_load vhold tlo thi sel selb vbias vdd vddh vss"
+    devices = [line for line in lines if line.startswith("X")]
+    assert [line.split()[0] for line in devices] == ["X0", "X11", "X30"]
+    assert devices[0].endswith("m=2") and devices[1].endswith("m=1")
+    assert "Cw1 vss x2_tail 16f" in lines
+    assert "Cw2 vss pre_m 11f" in lines
+    assert "Cw3 net_12 vhold 1f" in lines
+
+
+def test_load_cell_refuses_a_slice_without_its_pair_or_with_m():
+    with pytest.raises(blocks.BlockError, match="input devices"):
+        blocks.load_cell(SLICE.replace("x2_tail vhold pre_m", "x2_tail inp pre_m"))
+    with pytest.raises(blocks.BlockError, match="with m"):
+        blocks.load_cell(SLICE.replace("l=73u w=1u", "l=73u w=1u m=2"))
