@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of emeref was reviewed before any circuit was designed. The reviewers had only the specification and the plan, and each worked concrete failing cases through it by hand: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan added case R1. The review of the first cut added cases 12 to 17, and the review of the drawn slice cases 18 to 22. The table keeps each finding, the fix that went into the plan, and the bench or run that shows whether the fix holds. Results are from the schematic with estimated wire loads, and each names its run in the design notes.
+The plan of emeref was reviewed before any circuit was designed. The reviewers had only the specification and the plan, and each worked concrete failing cases through it by hand: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan added case R1. The review of the first cut added cases 12 to 17, the review of the drawn slice cases 18 to 22, and the review of the whole converter cases 23 to 41. The table keeps each finding, the fix that went into the plan, and the bench or run that shows whether the fix holds. Results are from the schematic with estimated wire loads, and each names its run in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,98 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - moderate
      - The swap bench at ss_hot with a 55 % clock prints the preamp output at the LSB strobe, the model carries the residue into SNDR, and the preamp time constant goes back to its 2 ns budget once the specification is built.
      - ``signoff sim signoff/emeref.toml swap --corner ss_hot --at duty=0.55`` on the extracted slice: the select lines move 12.1 to 12.5 ns before the LSB strobe, and the preamp residue there is +2.44 mV (T1 to T33) and -3.04 mV (T63 to T31), 0.24 LSB at worst, input-referred. The model takes its swap residue from its own block at each corner. Staircase segment 4 at ss_hot with a 55 % clock read every code right in four mismatch samples, run only with a trapezoidal setting that was later refused (design notes, "Tap swap at the slow corner"). The time constant is still on the pending list.
+   * - 23
+     - The trip check's model trip point took its systematic term from the converter transient that it judges, so writing ``in - hold`` for the held error in the model's block simulation changed the model's S_k and left trip_error_mv the same at all eight taps.
+     - serious
+     - The model's trip point comes from the model's own block simulations at tt through ``model.nominal_trip``, at only the levels that the model reads at the tap. The same-run terms are printed beside it as a diagnostic.
+     - @@23
+   * - 24
+     - The reset test cannot fail on a missing or synchronous reset of any register, because it samples first at 65 ns and checks only for unknown values.
+     - serious
+     - Drive every output to 1 before each reset assertion, then check every output bit is 0 within 1 ns of the assertion and before the first clock edge.
+     - Still open. The reset test is unchanged, and the four reset slips have not been planted yet.
+   * - 25
+     - The first code after reset is wrong: rst_n released 5 ns after a rising edge with the input at code 45 reads 13, then 45.
+     - moderate
+     - Present code 0 until a d0 registered after the release has reached the aligned MSB, and add a bench row that releases reset with conversions running.
+     - Still open. The logic and its bench are unchanged.
+   * - 26
+     - The scan register's hold while shifting is never tested, so a register that reloads while shifting passes the bench.
+     - moderate
+     - Vectors that change the converter's bits during every shift, and the reload as a planted slip.
+     - Still open.
+   * - 27
+     - The flow does not gate slew, capacitance or fanout violations, and a missing report ends in a traceback.
+     - moderate
+     - Print the electrical violations at each corner as a figure held at 0 by the project's own row, and fail with a message on a missing report.
+     - Still open.
+   * - 28
+     - The model never runs at the lowest-gain supply, 125 C with vddh 3.0 V.
+     - moderate
+     - The model at ss_hot and ff_hot with vddh 3.0 V as the project's own rows on DNL, INL and missing codes.
+     - @@28
+   * - 29
+     - The linearity rows are per-code figures, and the part's own yield at its worst code is not printed.
+     - moderate
+     - The rows keep their per-code definition. The model also prints the per-part worst-code DNL and INL at 99.865 % and the share of parts beyond each limit, and the datasheet gives both.
+     - @@29
+   * - 30
+     - The SNDR is three sigma below the mean of 100 trials, which reads high for a skewed spread, it takes settling at a 45 % clock and the residue at 55 %, and it applies the falling MSB's residue to a rising MSB with the wrong sign.
+     - minor
+     - Both residues with their signs, settling and residue at one duty, and an order statistic over many trials with its interval.
+     - @@30
+   * - 31
+     - The preamp outputs carry about 75 fF at ss_hot against the 47 fF of a 2 ns time constant, most of it wiring.
+     - moderate
+     - Redraw the preamp outputs: latch rows nearer the preamp, a vss track between pre_m and pre_p, shared drain diffusion.
+     - Still open. The slice layout is unchanged, and preamp_time_constant stays on the pending list.
+   * - 32
+     - The hold node carries about 5.0 pF at the slow cap corner, so the second conversion after a full-scale step at ss_hot lies 0.52 LSB from its centre.
+     - moderate
+     - Leave a free track between vhold and the dummy-gate vddh track, and keep its coupling to pre_p and pre_m balanced.
+     - Still open. acquisition_two_conversions stays on the pending list.
+   * - 33
+     - The sampler bench loads vhold with a stand-in of about 3.6 pF, and the datasheet gives d2 from eight delay cells where the schematic has ten.
+     - minor
+     - Drive the sampler bench into the 32 extracted slices at ss_cold and ss_hot, load the ladder and clock benches with the real blocks, and correct the datasheet's timing.
+     - Still open for the sampler, ladder and clock benches and the datasheet's timing. The model's sine run does drive the sampler into the 32 slices' hold-node load (design notes, "Sine run on the whole slices").
+   * - 34
+     - The bias diode is one 40 um finger, outside the 0.30 to 10 um a finger of the sg13_hv_pmos card.
+     - moderate
+     - Draw the diode as ten 4/2 um fingers, and measure the drawn tail.
+     - Still open.
+   * - 35
+     - The vhold strap along the row adds about 300 Ohm that no bench sees, because the converter netlist ties the 32 vhold pins to one node.
+     - serious
+     - Widen the strap below 30 Ohm end to end, join the sampler at the middle of the row, and put the strap's sections into the converter netlist until the row is drawn.
+     - Still open.
+   * - 36
+     - A trip check that runs the model's block simulations beside its bisection reaches its time-out or doubles its cost.
+     - serious
+     - One run a tap, simulating only the blocks that the model's prediction at the tap needs, with its CPU time from its own log, and the narrow-pair fault aimed at the model's one-corner row.
+     - @@36
+   * - 37
+     - The model's rows at vddh 3.0 V cannot be told from runs at 3.6 V.
+     - moderate
+     - The model prints the vddh that it simulated with the preamp's nominal gain and V_RL, held against the preamp bench at the same corner and supply.
+     - @@37
+   * - 38
+     - A first code that waits only for the aligned MSB's first load is still wrong after a release 5 ns after a rising edge.
+     - moderate
+     - Present code 0 until a d0 registered after the release has reached the aligned MSB, with a bench release inside the datasheet's window.
+     - Still open.
+   * - 39
+     - The quantiles rest on too few tail trials: with 1000 SNDR trials 1.35 fall below the 0.135 % point on average, and the per-part point over 4000 trials rests on about five parts.
+     - minor
+     - 10,000 SNDR trials drawn once, outside the bootstrap, with the binomial interval of the order statistic, and about 20,000 parts for the per-part point.
+     - @@39
+   * - 40
+     - The model's SNDR does not carry the sampler's tracking error for a moving input, which departs from its best-fit sine by 1.74 mV rms at tt and 3.02 mV rms at ss_hot in the whole converter.
+     - moderate
+     - A short sampler run with its real slice load tracking a full-scale sine at the corner, the held error as a function of level and slope from it within 0.5 mV rms, carried into the SNDR.
+     - @@40
+   * - 41
+     - The hold node dips by 7.7 to 17.5 mV when the sampler reopens after the LSB strobe, so every track starts farther from its target.
+     - moderate
+     - Find the source and remove it, for example by reopening the sampler after the latches have reset, and print the dip in the kick bench at every corner.
+     - Still open.

@@ -162,3 +162,20 @@ def test_load_cell_refuses_a_slice_without_its_pair_or_with_m():
         blocks.load_cell(SLICE.replace("x2_tail vhold pre_m", "x2_tail inp pre_m"))
     with pytest.raises(blocks.BlockError, match="with m"):
         blocks.load_cell(SLICE.replace("l=73u w=1u", "l=73u w=1u m=2"))
+
+
+def test_supply_header_sets_the_row_supply_last(tmp_path):
+    print("header of a row at vddh 3.0 V on a corner whose own vddh is 3.6 V")
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.temp 125\n.param vdd=1.08\n.param vddh=3.6\n")
+    assert blocks.supply_header(tmp_path, header, None) == header
+    lines = blocks.supply_header(tmp_path, header, "3.0").read_text().splitlines()
+    assert lines[-1] == ".param vddh=3.0" and ".param vddh=3.6" in lines[:-1]
+
+
+def test_blocks_refuse_a_supply_that_is_not_the_preamp_supply(tmp_path, monkeypatch, capsys):
+    for name, value in (("DIR", tmp_path), ("HEADER", "h"), ("NETLIST", "n"), ("CORNER", "ss_hot"), ("TEMP", "125")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setenv("SIGNOFF_VDDH", "1.2")
+    assert blocks.main([]) == 1
+    assert "not a preamp supply" in capsys.readouterr().err
