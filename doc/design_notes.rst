@@ -582,6 +582,9 @@ Model's converter runs side by side
 Staircase progress report
    ``make staircase`` runs ``python -m emeref.centres --watch`` beside its ``signoff sim``, which prints each segment's wrong codes, held error and power once its post log holds them. The first version was stopped as soon as ``signoff sim`` ended, and in its first run it never reported segment 3, which had ended within its last 10 s poll. The target now marks the end of ``signoff sim`` with a file and waits for the watcher, which makes one last pass and names any segment without a post log. The next run reported all eight segments, after 4.5 to 5.0 minutes.
 
+Model's new runs in the CI budget
+   Each new run was budgeted in the README's CPU table before it was added: the sine run at about 4 CPU minutes a corner at the four locked corners, the level conversions one run a level at about 1 CPU minute each, the two vddh 3.0 V model runs and the second seed without the sine run (``model_linearity``) at about 12 each, and the trip check at about 8 a tap. The narrow-pair fault now reruns one ``model_linearity`` run instead of the model at four corners. In the clean-clone CI run of commit 798a197 the sine run took 3.55 to 4.55 CPU minutes, the model 14.0 to 16.1 a corner and ``model_linearity`` 11.2 to 12.1 a run in their block simulations, the trip check 6.3 to 9.1 a tap, and the fault's rerun 6.4 minutes of wall time. The whole run took 78.6 minutes on 8 cores with 569 CPU minutes of user time, against 81.2 minutes and 601 for commit d5406b9, because the 64 staircase segments ran faster (a median 5.27 minutes against 6.91 with the same deck).
+
 Model
 -----
 
@@ -617,6 +620,120 @@ An untrimmed part ships with its worst code, so the model also takes each part's
 SNDR is taken for a sine of 227 cycles in 4096 conversions (1.108 MHz at 20 MS/s), with peaks at the centres of codes 0 and 63, through the held input of a moving input, the transitions of a part, the swap residue in conversions whose MSB changed and a noise draw per decision near its threshold. The held error of the sine run is fitted as p(x) + s q(x), with x the level, s the slope, and p and q quartics in the level. The SNDR's sine takes only the slope term s q(x), because the transitions already carry the static held error. A conversion whose MSB rose moves its LSB thresholds down by the upward residue, and one whose MSB fell by the downward one, each with its sign, both at the 45 % clock of the sine run. The figure is the 0.135 % point of 10,000 parts drawn once (the 14th lowest), with the 95 % interval of that order statistic, and the mean is printed beside it. An ideal converter reads 37.95 dB there.
 
 The model bench ``model`` runs every block, and ``model_linearity`` runs them without the sine run and prints no SNDR, for the rows that read linearity alone (the second seed at ff_hot, and ss_hot and ff_hot with vddh at 3.0 V). Both print the vddh that their decks simulated with the preamp's nominal gain and V_RL at 0.6 V.
+
+The model's figures in the CI run of commit 798a197 (``signoff run signoff/emeref.toml``, bench ``model`` at each corner and ``model_linearity`` for the second seed and vddh 3.0 V, 100 preamp, 50 latch and 100 ladder samples, 20,000 parts, SNDR over 10,000 of them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vddh simulated, V
+     - preamp gain, V_RL (V)
+     - DNL per code, LSB (standard error)
+     - INL per code, LSB (standard error)
+     - DNL of 99.865 % of parts, LSB
+     - INL of 99.865 % of parts, LSB (parts beyond 0.75 LSB)
+     - missing codes
+     - SNDR at the 0.135 % point, dB (95 % interval)
+     - held input against the sine run, mV rms
+     - sine run's held input about its best-fit sine, mV rms
+     - swap residue up, down at a 45 % clock, mV
+     - block CPU minutes
+   * - tt
+     - 3.3
+     - 6.66, 0.450
+     - 0.602 (0.032)
+     - 0.591 (0.031)
+     - 0.820
+     - 0.768 (0.26 %)
+     - 0
+     - 35.42 (35.19 to 35.51), mean 36.19
+     - 0.14
+     - 2.08
+     - +0.085, -0.065
+     - 14.7
+   * - ss_cold
+     - 3.0
+     - 6.91, 0.384
+     - 0.580 (0.031)
+     - 0.558 (0.030)
+     - 0.776
+     - 0.730 (0.08 %)
+     - 0
+     - 33.18 (33.08 to 33.22), mean 33.58
+     - 2.05
+     - 5.51
+     - +0.457, -0.267
+     - 16.1
+   * - ss_hot
+     - 3.6
+     - 6.13, 0.504
+     - 0.621 (0.032)
+     - 0.586 (0.031)
+     - 0.815
+     - 0.767 (0.22 %)
+     - 0
+     - 34.70 (34.60 to 34.79), mean 35.39
+     - 0.41
+     - 3.33
+     - +0.811, -0.669
+     - 14.0
+   * - ff_hot
+     - 3.6
+     - 6.07, 0.517
+     - 0.663 (0.034)
+     - 0.651 (0.033)
+     - 0.902
+     - 0.849 (0.99 %)
+     - 0
+     - 35.62 (35.51 to 35.75), mean 36.65
+     - 0.04
+     - 1.17
+     - +0.036, -0.028
+     - 15.7
+   * - ff_hot, model seed 2
+     - 3.6
+     - 6.07, 0.517
+     - 0.601 (0.035)
+     - 0.589 (0.033)
+     - 0.790
+     - 0.759 (0.16 %)
+     - 0
+     - not run
+     - 
+     - 
+     - 
+     - 12.1
+   * - ss_hot, vddh 3.0 V
+     - 3.0
+     - 5.20, 0.394
+     - 0.602 (0.032)
+     - 0.587 (0.031)
+     - 0.816
+     - 0.769 (0.22 %)
+     - 0
+     - not run
+     - 
+     - 
+     - 
+     - 11.2
+   * - ff_hot, vddh 3.0 V
+     - 3.0
+     - 5.20, 0.408
+     - 0.693 (0.038)
+     - 0.680 (0.037)
+     - 0.943
+     - 0.886 (1.65 %)
+     - 0
+     - not run
+     - 
+     - 
+     - 
+     - 11.9
+
+Every corner meets the per-code rows, and so do the own rows at vddh 3.0 V, where ff_hot is the worst (INL 0.680 LSB, 1.9 standard errors below 0.75). The vddh, gain and V_RL that the model printed agree with the preamp bench at the same corner and supply: ``signoff sim signoff/emeref.toml preamp --corner ss_hot --at vddh=3.0`` gives gain 5.195 and V_RL 0.3941 V at 0.6 V, and ``--corner ff_hot --at vddh=3.0`` gives 5.202 and 0.4076 V. At the worst code of a part the INL is over 0.75 LSB at every corner but ss_cold, and 0.99 % of parts at ff_hot (1.65 % with vddh 3.0 V) lie beyond it; this is on the pending list. The SNDR misses its 36 dB stretch goal at every corner, and the sampler's tracking of the sine sets it: at tt the held input departs from its best-fit sine by 2.08 mV rms, about as much as the 1.74 mV of the whole converter at its LSB strobe (finding 40), and at ss_cold by 5.51 mV. The narrow-pair fault, now aimed at dnl_3sigma_second_seed, raised it to 1.634 LSB and was caught, in one ``model_linearity`` run of 6.4 minutes of wall time.
+
+Up to commit d5406b9 the model drew 4000 trials, took SNDR three sigma below the mean of 100 trials and applied one swap residue. The table below is from that model.
 
 The model's figures in the CI run of commit aa0daca (``signoff run signoff/emeref.toml``, model bench at each corner, 100 preamp, 50 latch and 100 ladder samples, 4000 trials, SNDR over 100 trials):
 
@@ -730,7 +847,9 @@ Sine run on the whole slices
    The first sine run loaded the hold node with the 32 extracted slices, latches in reset, and took 8.6 CPU minutes at tt for 19 conversions (2,600 devices, 4,300 time points), and the same with the latches strobed. The sine run now uses ``blocks.load_cell``, the extracted slice without its latch and with each set of parallel units merged into one device with m, which is exact without mismatch, and its latch's static nodes on vss. At tt its held inputs lie within 0.026 mV rms (0.050 mV at most) of the run on the whole slices with their latches in reset, and it takes 3.4 CPU minutes. The run with strobed latches differs from the one in reset by 0.15 mV rms, the latches' kicks and the reset at track start, which the converter's level conversions carry as static terms.
 
 Held-error fit of the sine run
-   The fit p(x) + s q(x) with quadratics left 0.72 mV rms between the model's held input and the sine run at tt, against 0.5 mV, and 1.06 mV with each sample left out of its own fit. Cubics gave 0.40 mV at tt but 0.78 mV at ss_hot with vddh 3.0 V, where the sampler's on-resistance bends more over the range. Quartics give 0.14 mV at tt and 0.42 mV at ss_hot with vddh 3.0 V, and 0.32 and 0.91 mV with each sample left out. One run of 18 conversions visits only 18 phases of the sine, because the sine has 18.04 conversions a period, so the ten coefficients rest on 18 samples, and the leave-one-out figure shows how thin that is. A second run at phases between them would double the samples for another 3.4 CPU minutes a corner, and was not added.
+   The fit p(x) + s q(x) with quadratics left 0.72 mV rms between the model's held input and the sine run at tt, against 0.5 mV, and 1.06 mV with each sample left out of its own fit. Cubics gave 0.40 mV at tt but 0.78 mV at ss_hot with vddh 3.0 V, where the sampler's on-resistance bends more over the range. Quartics give 0.14 mV at tt and 0.42 mV at ss_hot with vddh 3.0 V, and 0.32 and 0.91 mV with each sample left out. One run of 18 conversions visits only 18 phases of the sine, because the sine has 18.04 conversions a period, so the ten coefficients rest on 18 samples, and the leave-one-out figure shows how thin that is.
+
+   In the CI run of commit 798a197 the quartics left 0.14, 2.05, 0.41 and 0.04 mV at tt, ss_cold, ss_hot and ff_hot, so the row misses at ss_cold. There the held input departs from its best-fit sine by 5.51 mV rms, against 2.08 mV at tt, and the lag per unit of slope peaks near 0.55 V on a falling input and near 0.69 V on a rising one, where the transmission gate's on-resistance is highest. Two more forms were tried on that run's samples outside the project. A tracking model dv/dt = (vin - v)/tau(v), with log tau a quartic in v, a quadratic pedestal and a delay, fitted by least squares over the track windows, left 0.25, 1.39, 0.32 and 0.23 mV. A second ss_cold run with the sine advanced by half a conversion gave 36 samples, on which quartics left 2.46 mV and seventh-degree polynomials 1.05 mV (1.89 mV with each sample left out). The quartics are kept, and the row stays on the pending list with these attempts. The SNDR at ss_cold rests on a held input that is that far off.
 
 Trip check
 ----------
@@ -738,6 +857,86 @@ Trip check
 ``emeref/tripcheck.py`` runs ``benches/tripcheck.sp`` at one tap: the whole converter in the bench network, in test mode with msb_force holding the half of the ladder that the tap is in (normal mode at tap 32), a warm-up conversion at the ideal tap, then five conversions of a bisection over +/-3.2 mV in one transient that stops after each decision, alters the DC input and resumes. It runs at reltol=1e-4 with a 1 ns step. At taps 1 and 32 it read the same decisions as a 20 ps run, with every held value within 5 uV. Each LSB decision is read 0.3 ns before the next track starts and checked again 20 ns after the rising edge at the end of the run. A search that ends on an edge of its window, reads one value only or sees a decision change after it was read prints 1000 mV.
 
 The model's trip point comes from the model's own block simulations at tt, through the functions that the linearity rows use: ``blocks.ladder_nominal`` for the tap, ``blocks.offset_nominal`` for the slice's offset without mismatch and the kick share, ``blocks.conversions`` at the model's own levels for the held error, the kick steps and slice 0's residue, and ``model.nominal_trip`` for the sum. Each run simulates only the level conversions that ``model.needed_points`` says the model reads at its tap: the two levels that bracket the tap, and the levels whose count of ones brackets the tap's. These are codes 0.5, 16.5 and 32.5 at tap 1, 0.5, 16.5, 32.5 and 47.5 at tap 8, 0.5, 16.5 and 47.5 at tap 16, 16.5, 31.5 and 63.5 at tap 31, 31.5 and 32.5 at tap 32, 0.5, 32.5 and 47.5 at tap 33, 47.5 and 63.5 at tap 48, and 16.5, 31.5, 47.5 and 63.5 at tap 63. The decks are the model's own, so the prediction equals the model's at tt at that tap. Nothing is taken from the converter transient whose trip point it is compared with. The systematic term formed from that transient (its held input, kick and slice 0's residue) is printed beside it as same_run_systematic_mv, a diagnostic that no row reads. A test feeds the trip check block results whose held-error table has its sign flipped and shows the model's trip point move by twice the held error at taps 1, 31, 32 and 63.
+
+In the CI run of commit 798a197 (``tripcheck`` at tt, one run a tap) every tap meets the 1.25 mV agreement with the model's own trip point, which equals the model's nominal trip point at tt in the same run at all eight taps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - converter trip point, mV from the ideal tap
+     - converter's tap node, mV
+     - model's systematic term S_k, mV
+     - same-run term, mV (diagnostic)
+     - model's trip point, mV
+     - trip_error_mv
+     - CPU minutes
+   * - 1
+     - +0.5
+     - +0.64
+     - +0.13
+     - +0.10
+     - +0.70
+     - 0.20
+     - 7.28
+   * - 8
+     - +0.7
+     - +0.53
+     - -0.02
+     - -0.02
+     - +0.45
+     - 0.25
+     - 8.44
+   * - 16
+     - +0.5
+     - +0.43
+     - -0.19
+     - -0.24
+     - +0.17
+     - 0.33
+     - 7.38
+   * - 31
+     - +0.3
+     - +0.14
+     - +0.06
+     - -0.07
+     - +0.22
+     - 0.08
+     - 7.65
+   * - 32
+     - -0.3
+     - +0.04
+     - +0.10
+     - -0.04
+     - +0.24
+     - 0.54
+     - 6.27
+   * - 33
+     - +0.3
+     - +0.10
+     - +0.17
+     - +0.13
+     - +0.29
+     - 0.01
+     - 7.53
+   * - 48
+     - +0.7
+     - -0.23
+     - +0.89
+     - +0.84
+     - +0.67
+     - 0.03
+     - 6.47
+   * - 63
+     - -0.1
+     - -0.55
+     - +0.74
+     - +0.68
+     - +0.18
+     - 0.28
+     - 9.07
+
+The largest error, 0.54 mV at tap 32, is slice 0's: the converter's trip point lies 0.3 mV below the tap and the model's 0.24 mV above it. Each run took 6.3 to 9.1 CPU minutes, 3.3 to 3.5 of them in the converter's transient and 2.9 to 5.7 in the model's block simulations, 60.1 in all against 39.6 in the run of commit d5406b9.
 
 Up to the CI run of commit d5406b9 the model's trip point took its systematic term from the first bisection conversion of the same transient (finding 23), so a sign error in the model's held-error table left trip_error_mv unchanged. The tables below are from that method.
 

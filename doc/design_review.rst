@@ -131,7 +131,7 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The trip check's model trip point took its systematic term from the converter transient that it judges, so writing ``in - hold`` for the held error in the model's block simulation changed the model's S_k and left trip_error_mv the same at all eight taps.
      - serious
      - The model's trip point comes from the model's own block simulations at tt through ``model.nominal_trip``, at only the levels that the model reads at the tap. The same-run terms are printed beside it as a diagnostic.
-     - @@23
+     - ``tripcheck`` at the eight taps in the CI run of commit 798a197, with the model's trip point from its own level runs: 0.01 to 0.54 mV against 1.25 mV, met, and each equal to the model's nominal trip point at tt in the same run. ``tests/test_tripcheck.py`` flips the sign of the held-error table and sees the model's trip point move by twice the held error at taps 1, 31, 32 and 63, and ``tests/test_model.py`` does the same at the eight taps (design notes, "Trip check").
    * - 24
      - The reset test cannot fail on a missing or synchronous reset of any register, because it samples first at 65 ns and checks only for unknown values.
      - serious
@@ -156,17 +156,17 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The model never runs at the lowest-gain supply, 125 C with vddh 3.0 V.
      - moderate
      - The model at ss_hot and ff_hot with vddh 3.0 V as the project's own rows on DNL, INL and missing codes.
-     - @@28
+     - Own rows dnl_3sigma_low_vddh, inl_3sigma_low_vddh and missing_codes_low_vddh on ``model_linearity`` at ss_hot and ff_hot with vddh 3.0 V, CI run of commit 798a197: DNL 0.602 and 0.693 LSB, INL 0.587 and 0.680 LSB, no missing code, all met. The INL at ff_hot lies 1.9 standard errors below its limit, and the end-tap offset has not been brought toward 1.7 mV (pending list).
    * - 29
      - The linearity rows are per-code figures, and the part's own yield at its worst code is not printed.
      - moderate
      - The rows keep their per-code definition. The model also prints the per-part worst-code DNL and INL at 99.865 % and the share of parts beyond each limit, and the datasheet gives both.
-     - @@29
+     - The model at every corner prints the 99.865 % point of each part's worst code with its interval and the share of parts beyond each limit, and the datasheet gives both kinds of figure. CI run of commit 798a197: INL 0.730 to 0.849 LSB and DNL 0.776 to 0.902 LSB at the locked corners, 0.886 and 0.943 LSB at ff_hot with vddh 3.0 V, and 0.99 % of parts beyond 0.75 LSB of INL at ff_hot. The per-part INL misses 0.75 LSB at three corners and is on the pending list.
    * - 30
      - The SNDR is three sigma below the mean of 100 trials, which reads high for a skewed spread, it takes settling at a 45 % clock and the residue at 55 %, and it applies the falling MSB's residue to a rising MSB with the wrong sign.
      - minor
      - Both residues with their signs, settling and residue at one duty, and an order statistic over many trials with its interval.
-     - @@30
+     - The model applies the upward residue where the MSB rose and the downward one where it fell, both at the 45 % clock of its sine run, and takes the SNDR at the 0.135 % point of 10,000 parts with its interval. ``tests/test_model.py`` feeds {+2, -3} mV and {-3, +2} mV. CI run of commit 798a197: 33.18 to 35.62 dB, the stretch row missed at every corner (pending list).
    * - 31
      - The preamp outputs carry about 75 fF at ss_hot against the 47 fF of a 2 ns time constant, most of it wiring.
      - moderate
@@ -196,12 +196,12 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - A trip check that runs the model's block simulations beside its bisection reaches its time-out or doubles its cost.
      - serious
      - One run a tap, simulating only the blocks that the model's prediction at the tap needs, with its CPU time from its own log, and the narrow-pair fault aimed at the model's one-corner row.
-     - @@36
+     - CI run of commit 798a197: one run a tap, 6.3 to 9.1 CPU minutes each (3.3 to 3.5 in the converter's transient), 60.1 in all, well inside the bench's 40 minutes. The narrow-pair fault reruns only ``model_linearity`` at ff_hot with seed 2 (DNL 1.634 LSB, caught) in 6.4 minutes of wall time.
    * - 37
      - The model's rows at vddh 3.0 V cannot be told from runs at 3.6 V.
      - moderate
      - The model prints the vddh that it simulated with the preamp's nominal gain and V_RL, held against the preamp bench at the same corner and supply.
-     - @@37
+     - Both model benches print vddh_v, preamp_gain and v_rl_v. CI run of commit 798a197: 3.0 V, 5.196 and 0.3941 V at ss_hot and 3.0 V, 5.203 and 0.4076 V at ff_hot, against 5.195 and 0.3941 V and 5.202 and 0.4076 V from ``signoff sim signoff/emeref.toml preamp --at vddh=3.0`` at the same corners.
    * - 38
      - A first code that waits only for the aligned MSB's first load is still wrong after a release 5 ns after a rising edge.
      - moderate
@@ -211,12 +211,12 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - The quantiles rest on too few tail trials: with 1000 SNDR trials 1.35 fall below the 0.135 % point on average, and the per-part point over 4000 trials rests on about five parts.
      - minor
      - 10,000 SNDR trials drawn once, outside the bootstrap, with the binomial interval of the order statistic, and about 20,000 parts for the per-part point.
-     - @@39
+     - The model draws 20,000 parts and 10,000 SNDR trials once, outside the bootstrap, and prints the order statistic's 95 % interval: for the SNDR at tt 35.19 to 35.51 dB about 35.42 dB in the CI run of commit 798a197.
    * - 40
      - The model's SNDR does not carry the sampler's tracking error for a moving input, which departs from its best-fit sine by 1.74 mV rms at tt and 3.02 mV rms at ss_hot in the whole converter.
      - moderate
      - A short sampler run with its real slice load tracking a full-scale sine at the corner, the held error as a function of level and slope from it within 0.5 mV rms, carried into the SNDR.
-     - @@40
+     - The model's block simulations run the sampler with the 32 slices' hold-node load on a full-scale sine at each locked corner, fit the held error as quartics in the level times one and the slope, and carry the slope term into the SNDR. Own row held_sine_agreement, CI run of commit 798a197: 0.14, 2.05, 0.41 and 0.04 mV rms at tt, ss_cold, ss_hot and ff_hot against 0.5 mV, missed at ss_cold after four recorded attempts and on the pending list (design notes, "Held-error fit of the sine run").
    * - 41
      - The hold node dips by 7.7 to 17.5 mV when the sampler reopens after the LSB strobe, so every track starts farther from its target.
      - moderate
