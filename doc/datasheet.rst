@@ -3,7 +3,7 @@ emeref datasheet
 
 emeref is a 6-bit, 20 MS/s flash ADC hard macro on IHP SG13G2 for the sensed output voltage of a buck converter. It ships untrimmed with no missing codes. One sampler holds the input at the falling clock edge. A midpoint comparator (slice 0) decides the MSB, and the MSB then switches one half of the reference ladder onto 31 LSB comparators that see the same held input. The LSB decision follows at the rising edge. The conversion control logic emeref_ctrl aligns the MSB with the LSB thermometer, removes bubbles and presents a 6-bit code. A test mode lets a tester force the MSB and shift out the 32 raw comparator bits, so that every comparator's trip point can be measured at DC.
 
-The figures in this datasheet come from the clean-clone CI run of commit d5406b9 (``bash .ci/run``, which runs ``signoff run signoff/emeref.toml`` and ``signoff run signoff/slice.toml``), unless a figure names another run. Each figure says whether it comes from the extracted slice layout (the comparator slice drawn and extracted, the other blocks as schematics with estimated wire loads), from the schematic, or from the model.
+The figures in this datasheet come from the clean-clone CI run of commit 798a197 (``bash .ci/run``, which runs ``signoff run signoff/emeref.toml`` and ``signoff run signoff/slice.toml``), unless a figure names another run. Each figure says whether it comes from the extracted slice layout (the comparator slice drawn and extracted, the other blocks as schematics with estimated wire loads), from the schematic, or from the model.
 
 Block diagram
 -------------
@@ -173,23 +173,31 @@ Limits are the specification's. The conditions are the locked corners: tt (1.2 V
      - 1 mV
      - trip history at ss_cold and ss_hot, extracted slice
    * - DNL, three sigma, worst code
-     - 0.575 to 0.669 LSB (0.669 LSB at ff_hot), standard error 0.031 to 0.035 LSB
+     - 0.580 to 0.663 LSB (0.663 LSB at ff_hot), standard error 0.031 to 0.034 LSB; 0.693 LSB at ff_hot with vddh 3.0 V
      - 0.9 LSB
-     - model at every corner, 4000 trials
+     - model at every corner and at ss_hot and ff_hot with vddh 3.0 V, 20,000 parts; the largest over codes of the mean plus three sigma
    * - INL, three sigma, worst code
-     - 0.567 to 0.662 LSB (0.662 LSB at ff_hot), standard error 0.031 to 0.034 LSB
+     - 0.558 to 0.651 LSB (0.651 LSB at ff_hot), standard error 0.030 to 0.033 LSB; 0.680 LSB at ff_hot with vddh 3.0 V
      - 0.75 LSB
-     - model at every corner, 4000 trials
+     - same
+   * - DNL of the worst code of a part, 99.865 % of parts
+     - 0.776 to 0.902 LSB (0.902 LSB at ff_hot); 0.943 LSB at ff_hot with vddh 3.0 V
+     - 0.9 LSB
+     - model, each part's largest DNL over its codes, 20,000 parts
+   * - INL of the worst code of a part, 99.865 % of parts
+     - 0.730 to 0.849 LSB (0.849 LSB at ff_hot); 0.886 LSB at ff_hot with vddh 3.0 V. 0.08 to 0.99 % of parts lie beyond 0.75 LSB (1.65 % at ff_hot with vddh 3.0 V)
+     - 0.75 LSB
+     - model, each part's largest INL over its transitions, 20,000 parts
    * - Missing codes at three sigma
      - none
      - none
      - model at every corner
-   * - SNDR, 1.1 MHz full-scale input, three sigma below the mean
-     - 35.64 to 36.19 dB (means 36.37 to 36.87 dB)
+   * - SNDR, 1.1 MHz full-scale input, 0.135 % of parts below it
+     - 33.18 to 35.62 dB (33.18 dB at ss_cold; means 33.58 to 36.65 dB) at a 45 % clock
      - 36 dB (stretch)
-     - model at every corner, 100 trials. Missed at ss_hot and ff_hot
+     - model at every corner, 10,000 parts, with the held input of a moving input from a sampler run on a sine. Missed at every corner
    * - Model against transistor trip points
-     - 0.05 to 0.41 mV at taps 1, 8, 16, 31, 32, 33, 48 and 63
+     - 0.01 to 0.54 mV at taps 1, 8, 16, 31, 32, 33, 48 and 63
      - 1.25 mV
      - trip check at tt, whole converter with the extracted slice, in test mode
    * - Comparator noise, input-referred (estimate)
@@ -208,11 +216,11 @@ Typical curves
 
 .. figure:: staircase_tt.png
 
-   Staircase through the 64 code centres at tt on transistors with the extracted slice, and the held input against the input at each LSB strobe (``make plots`` from the staircase records of the CI run of commit d5406b9).
+   Staircase through the 64 code centres at tt on transistors with the extracted slice, and the held input against the input at each LSB strobe (``make plots`` from the staircase records of the CI run of commit 798a197).
 
 .. figure:: linearity_ff_hot.png
 
-   DNL and INL per code from the model at ff_hot, the worst corner, mean and three-sigma envelope over 4000 trials (``make plots`` from the model's parameters of the same run).
+   DNL and INL per code from the model at ff_hot, the worst of the locked corners, mean and three-sigma envelope over 20,000 parts (``make plots`` from the model's parameters of the same run).
 
 .. figure:: offset_ff_hot.png
 
@@ -230,7 +238,7 @@ The sampler tracks through your source resistance for the shortest track of 17.2
 Preamp recovery after a tap swap
 --------------------------------
 
-When the MSB changes from one conversion to the next, every LSB preamp sees its tap move by half the range, and it must recover before the LSB strobe. At ss_hot with a 55 % clock the select lines move about 10.4 ns after the falling edge and the strobe comes 12.1 ns later, so the preamps keep +2.44 mV (T1 to T33) and -3.04 mV (T63 to T31) of the swap, input-referred, at the strobe (``signoff sim signoff/emeref.toml swap --corner ss_hot --at duty=0.55``, extracted slice). That is 0.24 LSB, and it shifts the LSB transitions of a conversion whose MSB changed. It does not affect a DC input. The model carries it into the SNDR. A 50 % clock leaves the preamps more time.
+When the MSB changes from one conversion to the next, every LSB preamp sees its tap move by half the range, and it must recover before the LSB strobe. At ss_hot with a 55 % clock the select lines move about 10.4 ns after the falling edge and the strobe comes 12.1 ns later, so the preamps keep +2.44 mV (T1 to T33) and -3.04 mV (T63 to T31) of the swap, input-referred, at the strobe (``signoff sim signoff/emeref.toml swap --corner ss_hot --at duty=0.55``, extracted slice). That is 0.24 LSB, and it shifts the LSB transitions of a conversion whose MSB changed. It does not affect a DC input. A 50 % clock leaves the preamps more time. The model's SNDR takes the residue at a 45 % clock, the duty of its sine run, where it is +0.81 and -0.67 mV at ss_hot, so the SNDR at a 55 % clock is not given.
 
 Test mode and trip points
 -------------------------
@@ -246,12 +254,12 @@ In test mode you force the MSB from a pin, so that each LSB slice compares the i
 
 With msb_force_pin at 0, bit j (j = 1 to 31) changes from 0 to 1 at the trip point of transition j, and with msb_force_pin at 1 at the trip point of transition 32 + j. Bit d0 is slice 0 in both sweeps and gives transition 32. Take each trip point as the level where the bit reads 1 in half of its reads, because noise makes the bit toggle within a few tenths of a mV of its trip point. From the 63 trip points T_1 to T_63, the LSB is (T_63 - T_1)/62, DNL of code n is (T_{n+1} - T_n)/LSB - 1, and INL of transition k is its distance from the line through T_1 and T_63, in LSB.
 
-The model's trip points agree with the transistor trip points of the whole converter in test mode within 0.05 to 0.41 mV at the eight taps 1, 8, 16, 31, 32, 33, 48 and 63 (tt, extracted slice), so a measured trip point far from its tap points to the comparator, not to the method.
+The model's trip points, from its own block simulations, agree with the transistor trip points of the whole converter in test mode within 0.01 to 0.54 mV at the eight taps 1, 8, 16, 31, 32, 33, 48 and 63 (tt, extracted slice), so a measured trip point far from its tap points to the comparator, not to the method.
 
 What is not signed off
 ----------------------
 
-In the CI run of commit d5406b9 both ``signoff run signoff/slice.toml`` and ``signoff run signoff/emeref.toml`` ended SIGNOFF PASS, so every binding row of the specification is met at its corners. The pending list (``signoff/pending``) still holds these items, which no binding row judges:
+In the CI run of commit 798a197 ``signoff run signoff/slice.toml`` ended SIGNOFF PASS, and every binding row of the specification in ``signoff run signoff/emeref.toml`` is met at its corners. The converter is not signed off: its own row on the model's held input for a sine missed at ss_cold, and the pending list (``signoff/pending``) holds it with these other items:
 
 .. list-table::
    :header-rows: 1
@@ -260,14 +268,20 @@ In the CI run of commit d5406b9 both ``signoff run signoff/slice.toml`` and ``si
    * - Item
      - State
    * - SNDR (stretch row)
-     - 35.64 dB at ss_hot and 35.97 dB at ff_hot, three sigma below the mean, against 36 dB. The preamps' recovery after a tap swap and the larger offsets when hot set it.
+     - 33.18 dB at ss_cold to 35.62 dB at ff_hot, 0.135 % of parts below it, against 36 dB. The sampler's tracking of a moving input sets it, most at ss_cold, where its held input departs from a sine by 5.5 mV rms.
+   * - Model's held input for a sine
+     - 2.05 mV rms from the sampler run at ss_cold against 0.5 mV (0.04 to 0.41 mV at the other corners), so the ss_cold SNDR is uncertain.
+   * - Worst code of a part
+     - 99.865 % of parts stay within 0.849 LSB of INL and 0.902 LSB of DNL at ff_hot (0.886 and 0.943 LSB with vddh 3.0 V), over 0.75 and 0.9 LSB, and about 1 % of parts exceed 0.75 LSB of INL there. The rows, which take each code alone, are met.
    * - Full-scale step at ss_hot
      - the second conversion after a full-scale step lies 0.52 LSB from its centre at ss_hot with a 45 % clock, against the 0.5 LSB of the two-conversion rule. Its code is right.
    * - Preamp output time constant
      - 2.57 to 3.19 ns on the extracted slice against a 2 ns budget, so the MSB strobe comes 1.8 to 2.5 time constants after the hold edge instead of three. Slice 0's preamp output at its strobe is still within 0.19 mV of its settled value.
    * - Crossed corners
      - preamp gain 4.84 against 5 at slow transistors with fast passives, 125 C and vddh 3.0 V. Sampler pedestal change 1.13 mV against 1 mV at fast transistors, -40 C and vdd 1.32 V. The decision time at ff, 125 C and vddh 3.0 V was not measured. These corners lie outside the locked ones.
+   * - Ladder and sampler layout
+     - not drawn yet; both are simulated as schematics with estimated wire loads.
    * - CI time
-     - 81.2 minutes on 8 cores against the 70 minutes of the plan and the 30 of the specification.
+     - 78.6 minutes on 8 cores against the 30 of the specification.
 
 The conversion control logic was simulated at RTL in Icarus and timed after routing in OpenROAD. Neither DRC nor LVS was run on its layout, and it was not simulated with the analog core in one run. The trip check compares the model with the transistors at tt only, as the specification asks.

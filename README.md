@@ -15,7 +15,7 @@ emeref is a 6-bit, 20 MS/s flash ADC hard macro on IHP SG13G2. It digitizes the 
 
 ## Results
 
-The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every row below comes from one run of `bash .ci/run` on a clean clone of commit d5406b9, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` side by side. Both ended SIGNOFF PASS, with 100 tests passed and all four planted faults caught. The linearity rows come from the model, fed by its own block simulations of the extracted slice and the schematic blocks at each corner. signoff's own tables say "on the schematic" for the converter's rows, because the converter's configuration is of kind models, but each run's cell file holds the slice as extracted by Magic. The datasheet (`doc/datasheet.rst`) gives the same figures for a user, with the pins, the timing and the test-mode procedure.
+The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every row below comes from one run of `bash .ci/run` on a clean clone of commit 798a197, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` side by side, with 131 tests passed. The slice ended SIGNOFF PASS. The converter ended SIGNOFF FAIL on its own row held_sine_agreement at ss_cold, which was then put on the pending list, so that the same configuration now ends SIGNOFF OPEN. All four planted faults were caught. The linearity rows come from the model, fed by its own block simulations of the extracted slice and the schematic blocks at each corner. signoff's own tables say "on the schematic" for the converter's rows, because the converter's configuration is of kind models, but each run's cell file holds the slice as extracted by Magic. The datasheet (`doc/datasheet.rst`) gives the same figures for a user, with the pins, the timing and the test-mode procedure.
 
 | Row | Result | Limit | Run | Netlist | State |
 |---|---|---|---|---|---|
@@ -29,12 +29,14 @@ The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and e
 | resolve | 3.40 ns at ss_cold, vddh 3.6 V (0.76 to 3.40 ns) | 4 ns | same run, every corner, vddh 3.0 and 3.6 V | extracted slice | met |
 | resolve (slice alone) | 3.39 ns at ss_cold, vddh 3.6 V (0.76 to 3.39 ns) | 4 ns | `signoff run signoff/slice.toml`, same corners | extracted slice | met, with DRC clean, LVS matched and both planted faults caught |
 | trip_history (own row) | 0.094 mV at ss_cold, vddh 3.6 V (0.0305 to 0.094 mV) | 1 mV | `signoff run signoff/emeref.toml`, ss_cold and ss_hot, vddh 3.0 and 3.6 V | extracted slice | met |
-| dnl_3sigma | 0.669 LSB at ff_hot (0.575 to 0.669 LSB, standard error 0.031 to 0.035 LSB) | 0.9 LSB | same run, model at every corner, 4000 trials | model, from the extracted slice | met; the planted narrow input pair raises it to 1.70 to 1.91 LSB and is caught |
-| inl_3sigma | 0.662 LSB at ff_hot (0.567 to 0.662 LSB, standard error 0.031 to 0.034 LSB) | 0.75 LSB | same run | model, from the extracted slice | met |
+| dnl_3sigma | 0.663 LSB at ff_hot (0.580 to 0.663 LSB, standard error 0.031 to 0.034 LSB), per code | 0.9 LSB | same run, `model` at every corner, 20,000 parts | model, from the extracted slice | met |
+| inl_3sigma | 0.651 LSB at ff_hot (0.558 to 0.651 LSB, standard error 0.030 to 0.033 LSB), per code | 0.75 LSB | same run | model, from the extracted slice | met |
 | missing_codes | 0 at every corner | 0 | same run | model, from the extracted slice | met |
-| inl_3sigma_second_seed, dnl_3sigma_second_seed (own rows) | INL 0.590 LSB, DNL 0.606 LSB at ff_hot | 0.75 LSB, 0.9 LSB | same run, model seed 2 | model, from the extracted slice | met |
-| sndr | 35.64 dB at ss_hot (35.64 to 36.19 dB), three sigma below the mean over 100 trials; means 36.37 to 36.87 dB | 36 dB | same run | model, from the extracted slice | missed (stretch), on the pending list |
-| trip_agreement | 0.41 mV at tap 32 (0.05 to 0.41 mV over taps 1, 8, 16, 31, 32, 33, 48, 63) | 1.25 mV | same run, tt, one run a tap | model against the whole converter with the extracted slice | met |
+| inl_3sigma_second_seed, dnl_3sigma_second_seed (own rows) | INL 0.589 LSB, DNL 0.601 LSB at ff_hot | 0.75 LSB, 0.9 LSB | same run, `model_linearity`, model seed 2 | model, from the extracted slice | met; the planted narrow input pair raises DNL to 1.634 LSB and is caught |
+| dnl_3sigma_low_vddh, inl_3sigma_low_vddh, missing_codes_low_vddh (own rows) | DNL 0.693 LSB, INL 0.680 LSB (standard error 0.037 LSB) at ff_hot; 0.602 and 0.587 LSB at ss_hot; no missing code | 0.9 LSB, 0.75 LSB, 0 | same run, `model_linearity`, ss_hot and ff_hot, vddh 3.0 V | model, from the extracted slice | met; the INL at ff_hot lies within two standard errors of its limit, on the pending list |
+| held_sine_agreement (own row) | 2.05 mV rms at ss_cold; 0.14, 0.41 and 0.04 mV at tt, ss_hot and ff_hot | 0.5 mV | same run, `model` at every corner | model against a sampler run with the slices' hold-node load | missed at ss_cold, on the pending list |
+| sndr | 33.18 dB at ss_cold (33.18 to 35.62 dB), the 0.135 % point over 10,000 parts at a 45 % clock; means 33.58 to 36.65 dB | 36 dB | same run, `model` at every corner | model, from the extracted slice | missed (stretch), on the pending list |
+| trip_agreement | 0.54 mV at tap 32 (0.01 to 0.54 mV over taps 1, 8, 16, 31, 32, 33, 48, 63) | 1.25 mV | same run, tt, one run a tap | model's own block runs against the whole converter with the extracted slice | met |
 | logic_bench | 0 failures in 79,680 checks (four vector sets from the model at 45 and 55 % duty) | 0 | same run, `logic` | RTL in Icarus | met; the planted majority-window fault gives 18,678 failures and is caught |
 | logic_reset | 0 unknown or floating outputs in 162 checks | 0 | same run, `logic` | RTL in Icarus | met |
 | flow_violations | 0 | 0 | same run, `flow` | emeref_ctrl routed by the stock OpenROAD flow | met |
@@ -42,7 +44,17 @@ The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and e
 | setup_slow, hold_slow | 1.881 ns, 0.394 ns | 0 ns | same run, slow Liberty (1.08 V, 125 C) | same, with extracted parasitics | met |
 | setup_fast, hold_fast | 2.525 ns, 0.164 ns | 0 ns | same run, fast Liberty (1.32 V, -40 C) | same, with extracted parasitics | met |
 
-The model's comparator noise is an estimate from .noise of the preamp in the extracted slice, from the model runs of the same `signoff run signoff/emeref.toml`: 139 uV rms at tt and 181 uV rms at ss_hot, input-referred.
+The model also prints figures that no row judges, from the same run:
+
+| Figure | Result | Run |
+|---|---|---|
+| INL at the worst code of a part, 99.865 % point over 20,000 parts | 0.768, 0.730, 0.767 and 0.849 LSB at tt, ss_cold, ss_hot and ff_hot; 0.769 and 0.886 LSB at ss_hot and ff_hot with vddh 3.0 V; over 0.75 LSB at five of the seven points, on the pending list | `model`, `model_linearity` |
+| DNL at the worst code of a part, 99.865 % point | 0.820, 0.776, 0.815 and 0.902 LSB; 0.816 and 0.943 LSB with vddh 3.0 V | same |
+| Parts beyond 0.75 LSB of INL at their worst code | 0.26, 0.08, 0.22 and 0.99 %; 0.22 and 1.65 % with vddh 3.0 V | same |
+| vddh, preamp gain and V_RL that the model simulated | 3.0 V, 5.196 and 0.3941 V at ss_hot; 3.0 V, 5.203 and 0.4076 V at ff_hot; the preamp bench gives 5.195 and 0.3941 V, and 5.202 and 0.4076 V | `model_linearity`; `signoff sim signoff/emeref.toml preamp --corner ss_hot,ff_hot --at vddh=3.0` |
+| Held input of the sine run about its best-fit sine | 2.08, 5.51, 3.33 and 1.17 mV rms at tt, ss_cold, ss_hot and ff_hot | `model` |
+| Swap residue at the LSB strobe, up and down, input-referred | +0.81 and -0.67 mV at ss_hot with a 45 % clock, +3.90 and -3.35 mV with 55 % | `model` |
+| Comparator noise, input-referred, an estimate from .noise | 139 uV rms at tt, 181 uV rms at ss_hot | `model` |
 
 The design benches that no row reads give these figures, each from one `signoff sim` run named in the design notes:
 
@@ -61,20 +73,22 @@ The datasheet's plots in `doc/` (the staircase at tt with its held error, DNL an
 
 ## Simulation time
 
-The clean-clone CI run of commit d5406b9 took 81.2 minutes on 8 cores (74.1 minutes in the converter's rows, 6.1 in its planted faults), against the plan's 70 minutes and the specification's aim of 30, with 600.8 CPU minutes in all. The staircase rows take three quarters of it. The earlier runs took 88.6 minutes (commit aa0daca, without the logic and the flow) and 65.1 minutes (commit d96e7a0, whose staircase at trtol=28 stopped one typical segment at vrefn, so its rows failed). Since commit aa0daca the trip check integrates with Gear and trtol=14, at a third of its earlier cost, and the model runs its converter decks two at a time, which brought the narrow-pair fault's reruns at the end of CI from 12.5 to 6.1 minutes (design notes, "Bench time"). The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The model runs two simulations at a time, so its CPU minutes come from its own log. In this run the 64 staircase segments took a median of 6.91 minutes against 5.92 in the run of commit aa0daca, with the same deck and netlists, so the machine's speed under load varies by about a sixth between runs.
+The clean-clone CI run of commit 798a197 took 78.6 minutes on 8 cores (70.6 minutes in the converter's rows, 6.8 in its planted faults), against the specification's aim of 30 minutes and the 95 minutes kept as this project's ceiling, with 569 CPU minutes of user time in all, against 81.2 minutes and 601 CPU minutes for commit d5406b9. The staircase rows take three fifths of it, and they are at their floor: a segment at tt spends 88 % of its time evaluating its 2,472 PSP devices, so the aim of 30 minutes is out of reach and stays on the pending list with that analysis (design notes, "Bench time"). The model's new runs (the sine run at the four corners, the level conversions one run a level, the two vddh 3.0 V runs and the trip check's own level runs) were budgeted in the table below before they were added. They cost about 50 CPU minutes more than the runs they replace, and the narrow-pair fault now reruns one model run instead of four. The staircase segments ran faster than in the run of commit d5406b9 (a median 5.27 minutes against 6.91, with the same deck), which more than paid for them here, so the machine's speed under load varies by about a quarter between runs. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The model runs two simulations at a time, and the trip check runs the model's block simulations after its own transient, so their CPU minutes come from their own logs.
 
-| Row or check | Runs | CPU minutes | Budget (plan, eight runs side by side) |
+| Row or check | Runs | CPU minutes | Budget (eight runs side by side) |
 |---|---|---|---|
-| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 443.8 (median 6.91 a run) | 288 (4.5 a run) |
-| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 33.0 (median 0.07 a run) | 42 (0.1 a run) |
-| resolve, converter configuration | 8 | 2.5 | 19, with the slice's and its faults |
-| resolve, slice configuration | 8 | 8.6, its two planted faults not counted | |
-| trip history | 4 | 10.3 (median 2.62 a run) | 14 |
-| model (four corners and the second seed at ff_hot) | 5 | 47.9 in its block simulations (8.85 to 10.37 a run, 5.8 to 8.6 minutes of wall time), and 41.1 minutes of wall time in all | 32 with its fault (4 a run) |
-| tripcheck (eight taps) | 8 | 39.6 (median 5.59 a run, 3.3 to 3.6 of it in the converter's transient) | 56 (7 a run) |
+| staircase (4 corners and 4 mismatch samples, 8 segments each) | 64 | 342.7 (median 5.27 a run) | 288 (4.5 a run) |
+| offset (offset_sigma and offset_sigma_low_vddh) | 420 | 39.2 (median 0.09 a run) | 42 (0.1 a run) |
+| resolve, converter configuration | 8 | 3.6 | 19, with the slice's and its faults |
+| resolve, slice configuration | 8 | 6.5, its two planted faults not counted | |
+| trip history | 4 | 13.6 (median 3.38 a run) | 14 |
+| model (four corners, with the sine run) | 4 | 60.5 in its block simulations (14.0 to 16.1 a run, 3.6 to 4.6 of it in the sine run), 53.5 minutes of wall time in all | 64 (16 a run) |
+| model_linearity (ff_hot with seed 2, ss_hot and ff_hot with vddh 3.0 V) | 3 | 35.2 in its block simulations (11.2 to 12.1 a run), 26.7 minutes of wall time | 36 (12 a run) |
+| narrow-pair fault, one model_linearity run | 1 | 11.8, 6.4 minutes of wall time | 12 |
+| tripcheck (eight taps) | 8 | 60.1 (6.3 to 9.1 a run: 27.3 in the converter's transients, 32.8 in the model's block simulations), 76.3 minutes of wall time | 64 (8 a run) |
 | logic | 1 | 0.1 | 15, with the slice layout and the flow |
-| flow | 1 | 4.1 | |
-| total of the runs | 519 | 574.5 of wall time, with the model's second simulations not counted | 470 |
+| flow | 1 | 5.0 | |
+| total of the runs | 521 | 567.3 of wall time, with the model's second simulations and the narrow-pair fault not counted | 554 |
 
 ## Getting started
 
@@ -85,7 +99,7 @@ make staircase
 make test
 ```
 
-One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The model runs its block simulations and its Monte Carlo at one corner with `signoff sim signoff/emeref.toml model --corner ff_hot`, and leaves its parameters in `model_parameters.json` in its run folder, where `python -m emeref.model FILE` evaluates them again without simulating. The trip check runs one tap with `signoff sim signoff/emeref.toml tripcheck --corner tt --at tap=31`. The conversion control logic runs its bench and reset test with `signoff sim signoff/emeref.toml logic --corner tt`, and the OpenROAD flow with `signoff sim signoff/emeref.toml flow --corner tt`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep, trippoint) are run this way, and their results are in the design notes. `make layout` draws the slice, and `signoff run signoff/slice.toml` signs it off alone. `benches/crossed.toml` holds 13 crossed corners (for example fast and cold, or slow transistors with fast passives) for the same design benches, run with `signoff sim benches/crossed.toml BENCH --corner NAME` and never in CI. It has no rows, so it is not a sign-off configuration.
+One bench at one corner runs with `signoff sim signoff/emeref.toml BENCH --corner CORNER`, for example `resolve` at `ss_cold`. The model runs its block simulations and its Monte Carlo at one corner with `signoff sim signoff/emeref.toml model --corner ff_hot`, and leaves its parameters in `model_parameters.json` in its run folder, where `python -m emeref.model FILE` evaluates them again without simulating. `model_linearity` runs the same blocks without the sampler's sine run and prints no SNDR, for example `signoff sim signoff/emeref.toml model_linearity --corner ff_hot --at vddh=3.0`. The trip check runs one tap with `signoff sim signoff/emeref.toml tripcheck --corner tt --at tap=31`. The conversion control logic runs its bench and reset test with `signoff sim signoff/emeref.toml logic --corner tt`, and the OpenROAD flow with `signoff sim signoff/emeref.toml flow --corner tt`. The design benches that no row uses (preamp, select, bias, decision, sampler, ladder, clockgen, steer, swap, acquisition, kick, msbstep, trippoint) are run this way, and their results are in the design notes. `make layout` draws the slice, and `signoff run signoff/slice.toml` signs it off alone. `benches/crossed.toml` holds 13 crossed corners (for example fast and cold, or slow transistors with fast passives) for the same design benches, run with `signoff sim benches/crossed.toml BENCH --corner NAME` and never in CI. It has no rows, so it is not a sign-off configuration.
 
 `bash .ci/run` installs the Python packages into `build/venv`, builds every netlist and the slice layout, runs the tests and both sign-off configurations side by side (`signoff/slice.toml` and `signoff/emeref.toml`, with their logs in `build/logs`), and prints the pending list. After it, `make plots` draws the datasheet's plots into `doc/` from the sign-off run in `build/signoff/emeref`.
 
