@@ -615,14 +615,23 @@ def offset_nominal(runner, kick_step=3e-3, window=5e-3, steps=11):
 
 # Converter at DC inputs
 
+class Measures:
+    """meas lines of a transient, echoed at the end as 'prefix name = value'."""
+
+    def __init__(self):
+        self.lines = []
+        self.names = []
+
+    def __call__(self, name, text):
+        self.lines.append(f"meas tran {name} {text}")
+        self.names.append(name)
+
+    def text(self, prefix):
+        return "\n".join(self.lines + [f"echo \"{prefix} {name} = $&{name}\"" for name in self.names])
+
+
 def conversion_measures(count, selects):
-    lines = []
-    names = []
-
-    def measure(name, text):
-        lines.append(f"meas tran {name} {text}")
-        names.append(name)
-
+    measure = Measures()
     for c in range(count):
         measure(f"t_hold_{c}", f"when v(clk)=half fall={c + 1}")
         measure(f"t_msb_{c}", f"when v(xdut.stb_msb)=half rise=1 td=$&t_hold_{c}")
@@ -635,7 +644,7 @@ def conversion_measures(count, selects):
         points = {"msb": f"t_msb_{c} - 0.2n", "lsb": f"t_lsb_{c} - 0.2n", "kick": f"t_lsb_{c} + 2n",
                   "strobe": f"t_msb_{c} - 0.2n", "before": f"t_hold_{c} - 0.3n", "read": f"t_lsb_{c} + 5n"}
         for point, time_text in points.items():
-            lines.append(f"let at = {time_text}")
+            measure.lines.append(f"let at = {time_text}")
             if point in ("msb", "lsb", "kick", "strobe", "before"):
                 measure(f"hold_{point}_{c}", "find v(xdut.vhold) at=$&at")
             if point == "msb":
@@ -646,8 +655,7 @@ def conversion_measures(count, selects):
             if point == "read":
                 for j in range(32):
                     measure(f"d{j}_{c}", f"find v(d{j}) at=$&at")
-    lines += [f"echo \"conv {name} = $&{name}\"" for name in names]
-    return "\n".join(lines)
+    return measure.text("conv")
 
 
 LEVELS_PERIOD = 150e-9
@@ -832,27 +840,21 @@ def sine_tracking(runner, duty=SINE_DUTY, conversions=SINE_CONVERSIONS):
     count = conversions + 1
     period = CLOCK_PERIOD_NS * 1e-9
     stop = 10e-9 + (count - 1) * period + (1 - duty) * period + 6e-9
-    lines, names = [], []
-
-    def measure(name, text):
-        lines.append(f"meas tran {name} {text}")
-        names.append(name)
-
+    measure = Measures()
     for c in range(count):
         measure(f"t_hold_{c}", f"when v(clk)=half fall={c + 1}")
         measure(f"t_lsb_{c}", f"when v(stb_lsb)=half rise=1 td=$&t_hold_{c}")
         measure(f"in_{c}", f"find v(vin_source) at=$&t_hold_{c}")
-        lines.append(f"let at = t_lsb_{c} - 0.2n")
+        measure.lines.append(f"let at = t_lsb_{c} - 0.2n")
         measure(f"held_{c}", "find v(vhold) at=$&at")
         if c:
             measure(f"t_track_{c}", f"when v(trk)=half rise=1 td=$&t_lsb_{c - 1}")
     measure("vddh", "find v(vddh) at=1n")
-    lines += [f"echo \"sine {name} = $&{name}\"" for name in names]
     slices = [f"xslice{j} vhold t{32 if j == 0 else j} t{32 if j == 0 else 32 + j} sel selb vbias vdd vddh vss slice_load"
               for j in range(32)]
     deck = runner.deck("sine.sp", "sine", duty=f"{duty:.6f}", centre=f"{centre:.6f}", amplitude=f"{amplitude:.6f}",
                        frequency=f"{frequency:.9g}", load_cell=load_cell(runner.netlist.read_text()),
-                       slices="\n".join(slices), stop=f"{stop:.4g}", measures="\n".join(lines))
+                       slices="\n".join(slices), stop=f"{stop:.4g}", measures=measure.text("sine"))
     figures = read_figures(runner.run(deck, "sine"), "sine")
     times = np.array([need(figures, f"t_hold_{c}") for c in range(1, count)])
     level = [need(figures, f"in_{c}") for c in range(1, count)]

@@ -142,7 +142,8 @@ def level_codes(tap):
 
 
 def model_trip(tap, header, netlist, folder):
-    """The model's trip point at the tap against the ideal tap (mV), and its systematic term (mV).
+    """The model's trip point at the tap against the ideal tap (mV), its systematic term (mV), the kick
+    share, the preamp gains and the CPU minutes of its block simulations.
 
     Every term comes from the model's own block simulations without mismatch, run here at only the
     levels that the model reads at this tap, and goes through the model's own function.
