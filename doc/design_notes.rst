@@ -583,7 +583,7 @@ Staircase progress report
    ``make staircase`` runs ``python -m emeref.centres --watch`` beside its ``signoff sim``, which prints each segment's wrong codes, held error and power once its post log holds them. The first version was stopped as soon as ``signoff sim`` ended, and in its first run it never reported segment 3, which had ended within its last 10 s poll. The target now marks the end of ``signoff sim`` with a file and waits for the watcher, which makes one last pass and names any segment without a post log. The next run reported all eight segments, after 4.5 to 5.0 minutes.
 
 Model's new runs in the CI budget
-   Each new run was budgeted in the README's CPU table before it was added: the sine run at about 4 CPU minutes a corner at the four locked corners, the level conversions one run a level at about 1 CPU minute each, the two vddh 3.0 V model runs and the second seed without the sine run (``model_linearity``) at about 12 each, and the trip check at about 8 a tap. The narrow-pair fault now reruns one ``model_linearity`` run instead of the model at four corners. In the clean-clone CI run of commit 798a197 the sine run took 3.55 to 4.55 CPU minutes, the model 14.0 to 16.1 a corner and ``model_linearity`` 11.2 to 12.1 a run in their block simulations, the trip check 6.3 to 9.1 a tap, and the fault's rerun 6.4 minutes of wall time. The whole run took 78.6 minutes on 8 cores with 569 CPU minutes of user time, against 81.2 minutes and 601 for commit d5406b9, because the 64 staircase segments ran faster (a median 5.27 minutes against 6.91 with the same deck).
+   Each new run was budgeted in the README's CPU table before it was added: the sine run at about 4 CPU minutes a corner at the four locked corners, the level conversions one run a level at about 1 CPU minute each, the two vddh 3.0 V model runs and the second seed without the sine run (``model_linearity``) at about 12 each, and the trip check at about 8 a tap. The narrow-pair fault now reruns one ``model_linearity`` run instead of the model at four corners. In the clean-clone CI run of commit 798a197 the sine run took 3.55 to 4.55 CPU minutes, the model 14.0 to 16.1 a corner and ``model_linearity`` 11.2 to 12.1 a run in their block simulations, the trip check 6.3 to 9.1 a tap, and the fault's rerun 6.4 minutes of wall time. The whole run took 78.6 minutes on 8 cores with 569 CPU minutes of user time, against 81.2 minutes and 601 for commit d5406b9, because the 64 staircase segments ran faster (a median 5.27 minutes against 6.91 with the same deck). The clean-clone run of commit a3f3b63, with the same decks and figures, took 97.6 minutes and 707 CPU minutes on a machine about a quarter slower (staircase median 6.55 minutes), over the 95-minute ceiling. In it the model took 18.7 to 21.2 CPU minutes a corner, ``model_linearity`` 13.3 to 14.4 a run and the trip check 73.6 in all, so the new runs overran their budget by about half under that load. The level runs' operating points, which step gmin and cost about 1 CPU minute each, are the first place to take the time back.
 
 Model
 -----
@@ -841,7 +841,7 @@ Swap residue with the wrong sign
    The model kept the larger of the two swap residues with its sign and applied it with the sign of the MSB change, so at ss_hot the -3.04 mV of a falling MSB moved the thresholds of a rising MSB, with the wrong sign, and the settling came from a 45 % clock while the residue came from a 55 % one. The block run now prints both residues at both duties, and the model applies the upward residue where the MSB rose and the downward one where it fell, both at the 45 % clock of its sine run. A test feeds {+2, -3} mV and {-3, +2} mV and checks each direction.
 
 SNDR from three sigma below the mean of 100 trials
-   The SNDR over parts is skewed toward low values, so three sigma below the mean of 100 trials read high, and 100 trials leave a trial error that the bootstrap did not show. The figure is now the 0.135 % point of 10,000 parts drawn once, with the interval of that order statistic, and the per-part linearity points come from 20,000 parts. The model's Monte Carlo then takes about 35 s on one core (20 s of it in the SNDR).
+   The SNDR over parts is skewed toward low values, so three sigma below the mean of 100 trials read high, and 100 trials leave a trial error that the bootstrap did not show. The figure is now the 0.135 % point of 10,000 parts drawn once, with the interval of that order statistic, and the per-part linearity points come from 20,000 parts. In the CI run of commit 798a197 the model's Monte Carlo took 37 to 45 s a corner with eight runs on the machine, 23 to 29 s of it in the SNDR.
 
 Sine run on the whole slices
    The first sine run loaded the hold node with the 32 extracted slices, latches in reset, and took 8.6 CPU minutes at tt for 19 conversions (2,600 devices, 4,300 time points), and the same with the latches strobed. The sine run now uses ``blocks.load_cell``, the extracted slice without its latch and with each set of parallel units merged into one device with m, which is exact without mismatch, and its latch's static nodes on vss. At tt its held inputs lie within 0.026 mV rms (0.050 mV at most) of the run on the whole slices with their latches in reset, and it takes 3.4 CPU minutes. The run with strobed latches differs from the one in reset by 0.15 mV rms, the latches' kicks and the reset at track start, which the converter's level conversions carry as static terms.

@@ -15,7 +15,7 @@ emeref is a 6-bit, 20 MS/s flash ADC hard macro on IHP SG13G2. It digitizes the 
 
 ## Results
 
-The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every row below comes from one run of `bash .ci/run` on a clean clone of commit 798a197, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` side by side, with 131 tests passed. The slice ended SIGNOFF PASS. The converter ended SIGNOFF FAIL on its own row held_sine_agreement at ss_cold, which was then put on the pending list, so that the same configuration now ends SIGNOFF OPEN. All four planted faults were caught. The linearity rows come from the model, fed by its own block simulations of the extracted slice and the schematic blocks at each corner. signoff's own tables say "on the schematic" for the converter's rows, because the converter's configuration is of kind models, but each run's cell file holds the slice as extracted by Magic. The datasheet (`doc/datasheet.rst`) gives the same figures for a user, with the pins, the timing and the test-mode procedure.
+The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and every converter bench simulates its extracted netlist, with the other blocks as schematics with estimated wire loads. Every row below comes from one run of `bash .ci/run` on a clean clone of commit 798a197, which ran `signoff run signoff/slice.toml` and `signoff run signoff/emeref.toml` side by side, with 131 tests passed. The slice ended SIGNOFF PASS. The converter ended SIGNOFF FAIL on its own row held_sine_agreement at ss_cold, which was then put on the pending list. A second clean-clone CI run, of commit a3f3b63 (the same decks, with the measure lines built by one helper and the documents updated), gave the same value for every row, 135 tests passed, and ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the converter, so the converter is not signed off. All four planted faults were caught. The linearity rows come from the model, fed by its own block simulations of the extracted slice and the schematic blocks at each corner. signoff's own tables say "on the schematic" for the converter's rows, because the converter's configuration is of kind models, but each run's cell file holds the slice as extracted by Magic. The datasheet (`doc/datasheet.rst`) gives the same figures for a user, with the pins, the timing and the test-mode procedure.
 
 | Row | Result | Limit | Run | Netlist | State |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The datasheet's plots in `doc/` (the staircase at tt with its held error, DNL an
 
 ## Simulation time
 
-The clean-clone CI run of commit 798a197 took 78.6 minutes on 8 cores (70.6 minutes in the converter's rows, 6.8 in its planted faults), against the specification's aim of 30 minutes and the 95 minutes kept as this project's ceiling, with 569 CPU minutes of user time in all, against 81.2 minutes and 601 CPU minutes for commit d5406b9. The staircase rows take three fifths of it, and they are at their floor: a segment at tt spends 88 % of its time evaluating its 2,472 PSP devices, so the aim of 30 minutes is out of reach and stays on the pending list with that analysis (design notes, "Bench time"). The model's new runs (the sine run at the four corners, the level conversions one run a level, the two vddh 3.0 V runs and the trip check's own level runs) were budgeted in the table below before they were added. They cost about 50 CPU minutes more than the runs they replace, and the narrow-pair fault now reruns one model run instead of four. The staircase segments ran faster than in the run of commit d5406b9 (a median 5.27 minutes against 6.91, with the same deck), which more than paid for them here, so the machine's speed under load varies by about a quarter between runs. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The model runs two simulations at a time, and the trip check runs the model's block simulations after its own transient, so their CPU minutes come from their own logs.
+The clean-clone CI run of commit 798a197 took 78.6 minutes on 8 cores (70.6 minutes in the converter's rows, 6.8 in its planted faults), against the specification's aim of 30 minutes and the 95 minutes kept as this project's ceiling, with 569 CPU minutes of user time in all, against 81.2 minutes and 601 CPU minutes for commit d5406b9. The run of commit a3f3b63, with the same figures, took 97.6 minutes (88.1 in the converter's rows, 8.3 in its faults) and 707 CPU minutes, over that ceiling, on a machine that ran about a quarter slower: its staircase segments took a median of 6.55 minutes against 5.27, and its simulations 711.2 minutes of single-threaded run time in all against 567.3 and the budget of 554 below. The model, model_linearity and tripcheck took 101 and 93 of those minutes, against 41 and 40 for the same rows in the run of commit d5406b9, so the new runs need about 15 minutes of wall time taken back before the ceiling holds on a slow machine. This is on the pending list (`ci_time`). The staircase rows take three fifths of it, and they are at their floor: a segment at tt spends 88 % of its time evaluating its 2,472 PSP devices, so the aim of 30 minutes is out of reach and stays on the pending list with that analysis (design notes, "Bench time"). The model's new runs (the sine run at the four corners, the level conversions one run a level, the two vddh 3.0 V runs and the trip check's own level runs) were budgeted in the table below before they were added. They cost about 50 CPU minutes more than the runs they replace, and the narrow-pair fault now reruns one model run instead of four. The staircase segments ran faster than in the run of commit d5406b9 (a median 5.27 minutes against 6.91, with the same deck), which more than paid for them here, so the machine's speed under load varies by about a quarter between runs. The table gives the wall time of each single-threaded simulation, read from the file times of its run folder by `tools/cpu_table.py`, with eight runs on the machine's 8 cores. The model runs two simulations at a time, and the trip check runs the model's block simulations after its own transient, so their CPU minutes come from their own logs.
 
 | Row or check | Runs | CPU minutes | Budget (eight runs side by side) |
 |---|---|---|---|
