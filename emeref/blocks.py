@@ -872,7 +872,7 @@ def sine_tracking(runner, duty=SINE_DUTY, conversions=SINE_CONVERSIONS):
 # Whole corner
 
 def supply_header(folder, header, vddh):
-    """The corner's header, with vddh set to the row's supply where the row asks for one."""
+    """The corner's header with vddh set last to the supply that signoff passes for the run."""
     if vddh is None:
         return pathlib.Path(header)
     path = pathlib.Path(folder) / "model_header_supply.spice"
@@ -965,7 +965,8 @@ def main(argv=None):
     except KeyError as missing:
         print(f"blocks: {missing.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 2
-    # A row that asks for another supply than the corner's passes it as SIGNOFF_VDDH
+    # signoff passes every run's vddh as SIGNOFF_VDDH, the corner's own or the row's; the header
+    # it writes carries the same value, and setting it last keeps the decks on it either way
     vddh = os.environ.get("SIGNOFF_VDDH")
     try:
         if vddh is not None and not 2.5 < float(vddh) < 4.0:
