@@ -46,10 +46,10 @@ The analog core:
      - from emeref_ctrl. With test_en high the select lines follow msb_force instead of slice 0
    * - d0
      - output
-     - slice 0 (MSB), to emeref_ctrl
+     - slice 0 (MSB), to emeref_ctrl. Driven directly by the slice's SR latch and rated for one gate input at the pin. Place a buffer (for example sg13g2_inv_1 or sg13g2_buf_1) at the pin, because the decision times are given with one sg13g2_inv_1 input and no route on d
    * - d1 to d31
      - output
-     - LSB thermometer, to emeref_ctrl
+     - LSB thermometer, to emeref_ctrl. Each pin is driven and rated as d0 and needs its own buffer
    * - vdd
      - supply
      - 1.2 V (1.08 to 1.32 V), every block but the preamps
@@ -167,7 +167,7 @@ Limits are the specification's. The conditions are the locked corners: tt (1.2 V
    * - LSB decision, 6.25 mV overdrive
      - 0.76 to 3.40 ns (3.40 ns at ss_cold, vddh 3.6 V)
      - 4 ns
-     - resolve at every corner, vddh 3.0 and 3.6 V, extracted slice
+     - resolve at every corner, vddh 3.0 and 3.6 V, extracted slice, with one sg13g2_inv_1 input and no route on d
    * - Trip point shift with the previous decision
      - 0.094 mV at most
      - 1 mV

@@ -222,3 +222,8 @@ The plan of emeref was reviewed before any circuit was designed. The reviewers h
      - moderate
      - Find the source and remove it, for example by reopening the sampler after the latches have reset, and print the dip in the kick bench at every corner.
      - Still open.
+   * - 42
+     - Each d pin is the slice's unbuffered SR latch with no rated load, so a routed d can miss the resolve row.
+     - moderate
+     - Rated for one gate input, with a buffer at each pin.
+     - Datasheet pin table. Resolve loads d with one sg13g2_inv_1.

@@ -26,8 +26,8 @@ The slice is drawn (`layout/slice.tcl`, plotted in `doc/slice_layout.png`) and e
 | offset_sigma | 1.97 mV at ff_hot, vref 0.9875 V (1.51 to 1.97 mV over 12 points) | 2.5 mV | same run, 30 samples at every corner and three taps | extracted slice | met |
 | offset_sigma_stretch | 1.97 mV | 2.0 mV | same run | extracted slice | met (stretch) |
 | offset_sigma_low_vddh (own row) | 1.88 mV at ff_hot, 1.59 mV at ss_hot, vddh 3.0 V, vref 0.2125 V | 2.5 mV | same run, 30 samples | extracted slice | met |
-| resolve | 3.40 ns at ss_cold, vddh 3.6 V (0.76 to 3.40 ns) | 4 ns | same run, every corner, vddh 3.0 and 3.6 V | extracted slice | met |
-| resolve (slice alone) | 3.39 ns at ss_cold, vddh 3.6 V (0.76 to 3.39 ns) | 4 ns | `signoff run signoff/slice.toml`, same corners | extracted slice | met, with DRC clean, LVS matched and both planted faults caught |
+| resolve | 3.40 ns at ss_cold, vddh 3.6 V (0.76 to 3.40 ns) | 4 ns | same run, every corner, vddh 3.0 and 3.6 V | extracted slice, one sg13g2_inv_1 input on d | met |
+| resolve (slice alone) | 3.39 ns at ss_cold, vddh 3.6 V (0.76 to 3.39 ns) | 4 ns | `signoff run signoff/slice.toml`, same corners | extracted slice, one sg13g2_inv_1 input on d | met, with DRC clean, LVS matched and both planted faults caught |
 | trip_history (own row) | 0.094 mV at ss_cold, vddh 3.6 V (0.0305 to 0.094 mV) | 1 mV | `signoff run signoff/emeref.toml`, ss_cold and ss_hot, vddh 3.0 and 3.6 V | extracted slice | met |
 | dnl_3sigma | 0.663 LSB at ff_hot (0.580 to 0.663 LSB, standard error 0.031 to 0.034 LSB), per code | 0.9 LSB | same run, `model` at every corner, 20,000 parts | model, from the extracted slice | met |
 | inl_3sigma | 0.651 LSB at ff_hot (0.558 to 0.651 LSB, standard error 0.030 to 0.033 LSB), per code | 0.75 LSB | same run | model, from the extracted slice | met |
